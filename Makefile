@@ -1,0 +1,66 @@
+# noscell: primitives, benches and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CASE_DIR := tests/cases/primitives
+CELLS := $(sort $(basename $(notdir $(wildcard $(CASE_DIR)/*.tcl))))
+RINGS := $(filter guardring_%,$(CELLS))
+GENERATORS := $(wildcard primitives/*.tcl)
+PRIM := build/primitives
+
+# Each case has its own Magic process and folder. A ring case waits for the cell it encloses.
+inner_of = $(shell sed -n 's/^inner  *//p' $(CASE_DIR)/$(1).tcl)
+
+.PHONY: all primitives benches lvs-klayout ring-check pytest signoff test clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: primitives benches signoff
+
+primitives: $(PRIM)/primitives.spice
+
+$(PRIM)/%.done: $(CASE_DIR)/%.tcl $(GENERATORS) $$(addprefix $(PRIM)/,$$(addsuffix .done,$$(call inner_of,$$*)))
+	rm -rf $(PRIM)/$* && mkdir -p $(PRIM)/$*
+	cd $(PRIM)/$* && CASE=$(abspath $<) CASES=$(abspath $(CASE_DIR)) \
+	    $(MAGIC) $(abspath primitives/build.tcl) > build.log 2>&1 \
+	    || { tail -20 $(PRIM)/$*/build.log; exit 1; }
+	test -s $(PRIM)/$*/$*.gds && test -s $(PRIM)/$*/$*.spice
+	touch $@
+
+$(PRIM)/primitives.spice: $(patsubst %,$(PRIM)/%.done,$(CELLS))
+	cat $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).spice) > $@
+
+benches: build/benches/mosarray.sp
+
+build/benches/mosarray.sp: benches/mosarray.tcl $(wildcard $(CASE_DIR)/mosarray_*.tcl)
+	mkdir -p $(dir $@)
+	tclsh benches/mosarray.tcl $(wildcard $(CASE_DIR)/mosarray_*.tcl) > $@.tmp && mv $@.tmp $@
+
+lvs-klayout: primitives
+	$(PYTHON) checks/lvs_klayout.py --netlist $(PRIM)/primitives.spice --out build/lvs-klayout \
+	    $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).gds)
+
+# Every cell is checked, also after a failure, and the target fails at the end.
+ring-check: primitives
+	@failed=0; for cell in $(CELLS); do \
+	    case $$cell in guardring_*) rings=1 ;; *) rings=0 ;; esac; \
+	    $(PYTHON) checks/ring_check.py $(PRIM)/$$cell/$$cell.gds --cell $$cell --rings $$rings || failed=1; \
+	done; exit $$failed
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: primitives benches
+	$(SIGNOFF) run signoff/primitives.toml
+
+test: primitives benches
+	$(MAKE) pytest
+	$(MAKE) lvs-klayout
+	$(MAKE) ring-check
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

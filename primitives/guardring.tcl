@@ -1,0 +1,80 @@
+# Guard ring: a closed tap ring in diffusion and Metal1 around a box, p+ in the substrate or n+ in its own n-well
+
+namespace eval guardring {
+    variable defaults {kind ptap width 0.40 space 0.50 net B}
+
+    proc params {user} {
+        variable defaults
+        set p [dict merge $defaults $user]
+        foreach key [dict keys $p] {
+            if {$key ni {generator kind width space net inner}} {
+                error "guardring: unknown parameter $key"
+            }
+        }
+        if {[dict get $p kind] ni {ptap nwell}} {
+            error "guardring: kind must be ptap or nwell, not [dict get $p kind]"
+        }
+        set minimum [expr {$rules::cnt_width + 2 * $rules::cnt_act_enc}]
+        if {[dict get $p width] < $minimum - 1e-9} {
+            error "guardring: width below $minimum um leaves no room for a contact"
+        }
+        if {[dict get $p space] <= 0} {
+            error "guardring: space must be positive"
+        }
+        foreach key {width space} {
+            set value [dict get $p $key]
+            if {abs($value - [draw::snap $value]) > 1e-9} {
+                error "guardring: $key = $value is not on the 5 nm grid"
+            }
+        }
+        return $p
+    }
+
+    # Contacts are four separate rectangles, because Magic cuts a ring-shaped contact
+    # area tile by tile and can place cuts closer than Cnt.b at the tile seams.
+    proc layout {p box} {
+        lassign $box bx0 by0 bx1 by1
+        set space [dict get $p space]
+        set width [dict get $p width]
+        set ix0 [expr {$bx0 - $space}]; set iy0 [expr {$by0 - $space}]
+        set ix1 [expr {$bx1 + $space}]; set iy1 [expr {$by1 + $space}]
+        set ox0 [expr {$ix0 - $width}]; set oy0 [expr {$iy0 - $width}]
+        set ox1 [expr {$ix1 + $width}]; set oy1 [expr {$iy1 + $width}]
+        if {[dict get $p kind] eq "ptap"} {
+            lassign {ptap psc} tap contact
+        } else {
+            lassign {ntap nsc} tap contact
+        }
+        set enc $rules::cnt_act_enc
+        set m1 0.02
+        set shapes {}
+
+        if {[dict get $p kind] eq "nwell"} {
+            set grow $rules::nw_ntap_enc
+            lappend shapes [draw::rect nwell [expr {$ox0 - $grow}] [expr {$oy0 - $grow}] \
+                                [expr {$ox1 + $grow}] [expr {$oy1 + $grow}]]
+        }
+
+        # diffusion
+        lappend shapes [draw::rect $tap $ox0 $oy0 $ox1 $iy0]
+        lappend shapes [draw::rect $tap $ox0 $iy1 $ox1 $oy1]
+        lappend shapes [draw::rect $tap $ox0 $iy0 $ix0 $iy1]
+        lappend shapes [draw::rect $tap $ix1 $iy0 $ox1 $iy1]
+
+        # contacts
+        set side_gap [expr {$rules::cnt_space - $enc}]
+        lappend shapes [draw::rect $contact [expr {$ox0 + $enc}] [expr {$oy0 + $enc}] [expr {$ox1 - $enc}] [expr {$iy0 - $enc}]]
+        lappend shapes [draw::rect $contact [expr {$ox0 + $enc}] [expr {$iy1 + $enc}] [expr {$ox1 - $enc}] [expr {$oy1 - $enc}]]
+        lappend shapes [draw::rect $contact [expr {$ox0 + $enc}] [expr {$iy0 + $side_gap}] [expr {$ix0 - $enc}] [expr {$iy1 - $side_gap}]]
+        lappend shapes [draw::rect $contact [expr {$ix1 + $enc}] [expr {$iy0 + $side_gap}] [expr {$ox1 - $enc}] [expr {$iy1 - $side_gap}]]
+
+        # Metal1 loop
+        lappend shapes [draw::rect m1 [expr {$ox0 + $m1}] [expr {$oy0 + $m1}] [expr {$ox1 - $m1}] [expr {$iy0 - $m1}]]
+        lappend shapes [draw::rect m1 [expr {$ox0 + $m1}] [expr {$iy1 + $m1}] [expr {$ox1 - $m1}] [expr {$oy1 - $m1}]]
+        lappend shapes [draw::rect m1 [expr {$ox0 + $m1}] [expr {$oy0 + $m1}] [expr {$ix0 - $m1}] [expr {$oy1 - $m1}]]
+        lappend shapes [draw::rect m1 [expr {$ix1 + $m1}] [expr {$oy0 + $m1}] [expr {$ox1 - $m1}] [expr {$oy1 - $m1}]]
+
+        lappend shapes [draw::pin [dict get $p net] m1 [expr {$ox0 + $m1}] [expr {$oy0 + $m1}] [expr {$ox1 - $m1}] [expr {$iy0 - $m1}]]
+        return $shapes
+    }
+}

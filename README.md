@@ -1,0 +1,81 @@
+# noscell
+
+noscell is a layout-primitive library for the IHP SG13G2 open PDK. Each primitive is a Magic 8.3 Tcl
+generator that draws sg13_lv_nmos and sg13_lv_pmos devices from a small parameter dict and writes
+its own SPICE subcircuit from the same parameters, so LVS compares two independent descriptions.
+The library is proved on a two-stage dynamic comparator with a transconductance-enhanced latch at
+1.2 V, with a conventional double-tail comparator as its reference.
+
+| Primitive | Generator | Status |
+|---|---|---|
+| MOS array (rows such as ABBA, shared diffusion, end dummies, Metal2 straps) | primitives/mosarray.tcl | built, three cases |
+| guard ring (p+ substrate ring, or n+ ring in its own n-well) | primitives/guardring.tcl | built, three cases |
+| common-centroid differential pair, cross-coupled pair, current mirror | | not built yet |
+
+## Set-up and use
+
+The machine needs Magic, Netgen, KLayout with its Python module, ngspice, xschem, tclsh with
+tcllib, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`.
+`signoff` is the project's sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failing item is on the open list, `signoff/pending`.
+
+```
+make          # builds every primitive case and bench deck, then runs signoff on each configuration
+make test     # what CI runs: build, pytest, KLayout LVS, ring check, signoff, all from source
+```
+
+`.ci/run` installs what the machine may lack (a virtual environment with pytest in `.venv/`),
+calls `make test` and prints `signoff/pending`.
+
+Other targets: `make primitives` (one Magic process and folder per case under build/primitives/),
+`make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
+every built cell) and `make clean`.
+
+## Cases
+
+Every primitive is built from cases in `tests/cases/primitives/`, one Tcl dict a file, named after the
+cell it makes. A MOS array case looks like this:
+
+```
+generator mosarray
+type pmos
+w 1.0
+l 0.15
+devices {
+    A {nf 2 d DA g GA s S}
+    B {nf 2 d DB g GB s S}
+}
+pattern ABBA
+dummies 1
+bulk B
+```
+
+`w` is the width of one finger and `l` the gate length, in um. Each letter of the pattern takes an
+equal share of its device's fingers. Adjacent fingers share a diffusion column where they have a
+net in common, and the diffusion is broken where they do not. Dummies are separate islands at both
+ends with gate, source and drain on the bulk rail. The ports are every distinct drain, gate and source
+net in device order, then the bulk net. A guard ring case names the MOS array case it encloses:
+
+```
+generator guardring
+kind ptap
+inner mosarray_n_w1_nf2
+net B
+```
+
+## Layout
+
+| Layer | Carries |
+|---|---|
+| Metal1 | one strip per diffusion column, gate straps above the row (one per gate net), bulk rail below |
+| Metal2 | one horizontal track per drain or source net over the row, `strap_w` wide |
+
+Every port is labelled on metal in the cell. Rules the generators use are kept in
+`primitives/rules.tcl`, each with its section of the SG13G2 Layout Rules.
+
+## Sign-off
+
+`signoff/primitives.toml` holds every case as a cell with R and C extraction, the MOS array bench and
+the fault ring_gap. The specification is locked: each configuration includes exactly its locked
+`NAME.limits.toml`, copied from the project's lock with `rsync -rl --exclude pending`. What is not built
+or not met yet stands in `signoff/pending`, which CI prints.
