@@ -2,24 +2,8 @@
 # Run by Magic with CASE set to the case file and CASES to the folder of all cases.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules draw mosarray guardring} {
+foreach part {rules draw case mosarray guardring} {
     source [file join $here $part.tcl]
-}
-
-proc read_case {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match "#*" [string trim $line]]} continue
-        lappend lines $line
-    }
-    set params [join $lines \n]
-    if {[catch {dict size $params}] || ![dict exists $params generator]} {
-        error "case $path is not a Tcl dict with a generator"
-    }
-    return $params
 }
 
 proc write_file {path text} {
@@ -75,9 +59,7 @@ proc build_case {case cases} {
             }
             draw::paint_shapes $ring_shapes
             draw::label_pins $pins
-            set netlist "* $cell, written by primitives/build.tcl from its parameters\n"
-            append netlist ".subckt $cell [join $ports " "]\n"
-            append netlist "X0 [join [mosarray::ports $inner_p] " "] $inner\n.ends\n"
+            set netlist [guardring::netlist $cell $ports $inner [mosarray::ports $inner_p]]
         }
         default {
             error "unknown generator [dict get $params generator]"

@@ -77,4 +77,13 @@ namespace eval guardring {
         lappend shapes [draw::pin [dict get $p net] m1 [expr {$ox0 + $m1}] [expr {$oy0 + $m1}] [expr {$ox1 - $m1}] [expr {$iy0 - $m1}]]
         return $shapes
     }
+
+    # The ring has no devices: the cell is the enclosed cell with the ring net tied to its bulk.
+    proc netlist {cell ports inner inner_ports} {
+        set lines [list "* $cell, written by primitives/guardring.tcl from its parameters" \
+                       ".subckt $cell [join $ports " "]" \
+                       "X0 [join $inner_ports " "] $inner" \
+                       ".ends"]
+        return "[join $lines \n]\n"
+    }
 }
