@@ -35,7 +35,7 @@ $(PRIM)/primitives.spice: $(patsubst %,$(PRIM)/%.done,$(CELLS))
 
 benches: build/benches/mosarray.sp
 
-build/benches/mosarray.sp: benches/mosarray.tcl $(wildcard $(CASE_DIR)/mosarray_*.tcl)
+build/benches/mosarray.sp: benches/mosarray.tcl $(GENERATORS) $(wildcard $(CASE_DIR)/mosarray_*.tcl)
 	mkdir -p $(dir $@)
 	tclsh benches/mosarray.tcl $(wildcard $(CASE_DIR)/mosarray_*.tcl) > $@.tmp && mv $@.tmp $@
 
