@@ -50,11 +50,20 @@ there, by the TE comparator sizing study, its schematic and its benches.
      - Issue 3: the energy row and the report of size.tcl.
    * - R5
      - serious
-     - The kit's KLayout LVS keeps dummy devices whose terminals all sit on one rail. A generator
-       netlist that leaves its dummies out therefore never matches the layout.
+     - The review read the kit's KLayout LVS as keeping dummy devices whose terminals all sit on
+       one rail (simplify only, no purge_devices), so a generator netlist that leaves its dummies
+       out would never match the layout.
      - Every generator writes its dummies into its own netlist, with every terminal on the bulk net.
-     - ``make lvs-klayout`` on the primitive cases with end dummies
-       (tests/cases/primitives/mosarray_p_abba_w1_nf4.tcl and mosarray_n_w2_nf12.tcl).
+       The kit installed here behaves the other way round, though. Its RF MOS mapping
+       (rule_decks/rfmos_model_mapping.lvs) calls purge_devices on the layout netlist only, so the
+       all-bulk dummies vanish from the layout side and a netlist that keeps them never matches.
+       checks/lvs_klayout.py therefore hands the kit a copy of our netlist in its own form, with kit
+       MOS calls as M cards and exactly those devices left out whose four terminals share one net.
+       Signoff's netgen drops shorted dummies on both sides and reads our netlist as written.
+     - ``make lvs-klayout`` matches all six primitive cases, among them the two with end dummies
+       (mosarray_p_abba_w1_nf4 and mosarray_n_w2_nf12); tests/test_lvs_klayout.py runs the kit on
+       mosarray_p_abba_w1_nf4 with the merged netlist, and `signoff run signoff/primitives.toml`
+       matches all six in its lvs check.
    * - R6
      - serious
      - The comparator configuration took its corners and offset rows from a separate range file.
