@@ -46,7 +46,7 @@ namespace eval guardring {
             lassign {ntap nsc} tap contact
         }
         set enc $rules::cnt_act_enc
-        set m1 0.02
+        set m1 [expr {$enc - $rules::m1_cnt_endcap}]
         set shapes {}
 
         if {[dict get $p kind] eq "nwell"} {

@@ -7,8 +7,10 @@ namespace eval mosarray {
 
     # Each island of diffusion is a list of column nets and the device of each gate between them.
     variable tap_height 0.40
-    variable gate_row_pitch 0.40
     variable gate_strap_height 0.20
+
+    # kept over the rule where two shapes of different nets meet
+    variable margin 0.02
 
     proc params {user} {
         variable defaults
@@ -164,8 +166,8 @@ namespace eval mosarray {
     # every shape and pin of the cell, in um, with the bottom of the device diffusion at y = 0
     proc layout {p} {
         variable tap_height
-        variable gate_row_pitch
         variable gate_strap_height
+        variable margin
 
         set w [dict get $p w]
         set l [dict get $p l]
@@ -180,8 +182,9 @@ namespace eval mosarray {
 
         # strips and Metal2 tracks
         set cnt $rules::cnt_width
-        set strip_half [expr {($rules::v1_width + 2 * $rules::m2_v1_enc) / 2.0 + 0.005}]
+        set strip_half [expr {$rules::v1_width / 2.0 + $rules::v1_m1_enc}]
         set strip_top [expr {$w - $rules::cnt_act_enc + $rules::m1_cnt_endcap}]
+        set m1_inset [expr {$rules::cnt_act_enc - $rules::m1_cnt_endcap}]
         set track_space [expr {$strap_w > $rules::m2_wide ? $rules::m2_wide_space : $rules::m2_space}]
         set tracks [sd_nets $p]
         set track_y {}
@@ -193,11 +196,15 @@ namespace eval mosarray {
         set strip_bottom [expr {min($rules::cnt_act_enc - $rules::m1_cnt_endcap,
                                     $top + $track_space - $rules::v1_m1_endcap)}]
 
+        # gate straps above, one row per gate net
+        set first_strap [expr {$strip_top + $rules::m1_space + $margin}]
+        set gate_row_pitch [expr {$gate_strap_height + $rules::m1_space + $margin}]
+
         # tap rail below, clear of the dummy gate contacts and of the strips
-        set dummy_pc_top [expr {-$rules::cnt_gat_act - 0.02}]
+        set dummy_pc_top [expr {-$rules::cnt_gat_act - $margin}]
         set dummy_pad_bottom [expr {$dummy_pc_top - $cnt - $rules::cnt_gat_enc}]
         set rail_top [expr {min($dummy_pad_bottom - $rules::gat_act_space,
-                                $strip_bottom - $rules::m1_wide_space + 0.02)}]
+                                $strip_bottom - $rules::m1_wide_space + $m1_inset)}]
         set rail_bottom [expr {$rail_top - $tap_height}]
 
         # columns and gates along x
@@ -243,7 +250,7 @@ namespace eval mosarray {
                 set mid [expr {$cx + $cnt / 2.0}]
                 if {$dummy} continue
                 if {$net eq $bulk} {
-                    set bottom [expr {$rail_bottom + 0.02}]
+                    set bottom [expr {$rail_bottom + $m1_inset}]
                 } else {
                     set bottom $strip_bottom
                     dict lappend track_columns $net $mid
@@ -267,8 +274,8 @@ namespace eval mosarray {
                 }
                 set net [dict get $p devices $device g]
                 set row [lsearch $gate_rows $net]
-                set strap_bottom [expr {$w + $rules::gat_endcap + $row * $gate_row_pitch}]
-                set pc_bottom [expr {$strap_bottom + 0.02}]
+                set strap_bottom [expr {$first_strap + $row * $gate_row_pitch}]
+                set pc_bottom [expr {$strap_bottom + ($gate_strap_height - $cnt) / 2.0}]
                 set pc_top [expr {$pc_bottom + $cnt}]
                 lappend shapes [draw::rect poly $gx [expr {-$rules::gat_endcap}] [expr {$gx + $l}] \
                                     [expr {$pc_top + $rules::cnt_gat_enc}]]
@@ -283,7 +290,7 @@ namespace eval mosarray {
             if {$dummy} {
                 set left [expr {[lindex $placed_columns 0 1] + $cnt / 2.0 - $strip_half}]
                 set right [expr {[lindex $placed_columns end 1] + $cnt / 2.0 + $strip_half}]
-                lappend shapes [draw::rect m1 $left [expr {$rail_bottom + 0.02}] $right $strip_top]
+                lappend shapes [draw::rect m1 $left [expr {$rail_bottom + $m1_inset}] $right $strip_top]
             }
         }
 
@@ -299,7 +306,7 @@ namespace eval mosarray {
                 set x0 [expr {$x0 - $grow}]
                 set x1 [expr {$x1 + $grow}]
             }
-            set y0 [expr {$w + $rules::gat_endcap + [lsearch $gate_rows $net] * $gate_row_pitch}]
+            set y0 [expr {$first_strap + [lsearch $gate_rows $net] * $gate_row_pitch}]
             set y1 [expr {$y0 + $gate_strap_height}]
             lappend shapes [draw::rect m1 $x0 $y0 $x1 $y1]
             dict set pins $net [list m1 $x0 $y0 $x1 $y1]
@@ -329,7 +336,8 @@ namespace eval mosarray {
         lappend shapes [draw::rect $tap $xmin $rail_bottom $xmax $rail_top]
         lappend shapes [draw::rect $tap_contact [expr {$xmin + $rules::cnt_act_enc}] [expr {$rail_bottom + $rules::cnt_act_enc}] \
                             [expr {$xmax - $rules::cnt_act_enc}] [expr {$rail_top - $rules::cnt_act_enc}]]
-        set rail [list m1 [expr {$xmin + 0.02}] [expr {$rail_bottom + 0.02}] [expr {$xmax - 0.02}] [expr {$rail_top - 0.02}]]
+        set rail [list m1 [expr {$xmin + $m1_inset}] [expr {$rail_bottom + $m1_inset}] \
+                      [expr {$xmax - $m1_inset}] [expr {$rail_top - $m1_inset}]]
         lappend shapes [draw::rect {*}$rail]
         dict set pins $bulk $rail
 

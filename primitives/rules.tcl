@@ -2,27 +2,16 @@
 
 namespace eval rules {
     # 5.1 NWell
-    variable nw_width         0.62 ;# NW.a
     variable nw_pdiff_enc     0.31 ;# NW.c
-    variable nw_ndiff_space   0.31 ;# NW.d
     variable nw_ntap_enc      0.24 ;# NW.e
-    variable nw_ptap_space    0.24 ;# NW.f
 
     # 5.5 Activ
-    variable act_width        0.15 ;# Act.a
     variable act_space        0.21 ;# Act.b
-    variable act_gate_ext     0.23 ;# Act.c
-    variable act_area         0.122 ;# Act.d
 
     # 5.8 GatPoly
     variable gat_width        0.13 ;# Gat.a
-    variable gat_space        0.18 ;# Gat.b
     variable gat_endcap       0.18 ;# Gat.c
     variable gat_act_space    0.07 ;# Gat.d
-    variable gat_area         0.09 ;# Gat.e
-
-    # 5.10 pSD
-    variable psd_gate_space   0.30 ;# pSD.i and pSD.j, tap to gate
 
     # 5.14 Cont
     variable cnt_width        0.16 ;# Cnt.a
@@ -33,7 +22,6 @@ namespace eval rules {
     variable cnt_gate_space   0.11 ;# Cnt.f
 
     # 5.16 Metal1
-    variable m1_width         0.16 ;# M1.a
     variable m1_space         0.18 ;# M1.b
     variable m1_cnt_endcap    0.05 ;# M1.c1
     variable m1_area          0.09 ;# M1.d
@@ -50,7 +38,6 @@ namespace eval rules {
 
     # 5.19 Via1
     variable v1_width         0.19 ;# V1.a
-    variable v1_space         0.22 ;# V1.b
     variable v1_m1_enc        0.01 ;# V1.c
     variable v1_m1_endcap     0.05 ;# V1.c1
 }

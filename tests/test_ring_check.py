@@ -228,3 +228,14 @@ def test_empty_layout_fails(tmp_path):
     code, lines = run_script(gds, "--rings", "0")
     assert code == 1
     assert lines[-1].endswith("cell TOP is empty")
+
+
+# Listed miss: each ring must hold every gate of its kind in the cell, so two p+ rings side by
+# side, each around its own NMOS, fail although both are sound. The comparator plan has one ring
+# of each kind, so this stays open until a block needs two.
+@pytest.mark.xfail(strict=True, reason="two rings of one kind side by side: each is held to every gate")
+def test_two_rings_side_by_side(tmp_path, capsys):
+    right = (20.0, 0.0, 30.0, 10.0)
+    gds = write(tmp_path / "pair.gds", ring("ptap") + ring("ptap", hole=right), nmos(2, 3) + nmos(22, 3))
+    code, lines = judge(capsys, gds, "--rings", "2")
+    assert code == 0, lines

@@ -79,3 +79,17 @@ Every port is labelled on metal in the cell. Rules the generators use are kept i
 the fault ring_gap. The specification is locked: each configuration includes exactly its locked
 `NAME.limits.toml`, copied from the project's lock with `rsync -rl --exclude pending`. What is not built
 or not met yet stands in `signoff/pending`, which CI prints.
+
+## Checks of our own
+
+| Target | What it judges |
+|---|---|
+| `make lvs-klayout` | the kit's `run_lvs.py` on every case against the merged netlist. The kit reads devices only from M cards and purges all-bulk dummies from the layout side, so the script hands it a copy with kit MOS calls as M cards and exactly those devices left out whose four terminals share one net. |
+| `make ring-check` | every ring's diffusion and its Metal1 each form one closed loop, every gate of the ring's type lies inside it, and each cell holds the number of rings its case asks for (one for a guard ring case, none for a MOS array). |
+
+## Known limits
+
+- A MOS array refuses a gate on one of its drain, source or bulk nets, so diode-connected devices
+  wait for the current mirror.
+- The ring check holds each ring to every gate of its type in the cell, so two rings of one kind
+  side by side fail. tests/test_ring_check.py keeps this case as an expected failure.
