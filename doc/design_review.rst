@@ -88,7 +88,7 @@ there, by the TE comparator sizing study, its schematic and its benches.
        attempt records in out_of_reach, and the project cannot add a row of the same name.
      - Attempts are recorded in doc/attempts/. Once three exist, out_of_reach is added to the
        locked row and the limit stays as it is.
-     - The release runs (``make release``).
+     - The release runs (``make release``, not built yet).
    * - R9
      - serious
      - Kickback was to be taken after the first cycle. After 20 ns of clock low, X settles at
@@ -107,8 +107,9 @@ there, by the TE comparator sizing study, its schematic and its benches.
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification (issue 6) found one more case that holds for the
-plan. It has not been simulated yet.
+A second reading of the plan and the specification (issue 6) found one more case. Nothing has been
+simulated for it yet, because the comparator does not exist, so whether it holds is still open. The
+rule below costs one bench condition and covers it either way.
 
 Latch memory (case 1). The TE latch has no equaliser, so after a decision the losing output is
 pulled back up by M0-1 alone. With weak M0-1 at ss and 1.08 V (a 200 ps recharge time constant
