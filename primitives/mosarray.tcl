@@ -5,7 +5,7 @@ namespace eval mosarray {
         type nmos w 1.0 l 0.13 pattern A dummies 1 bulk B strap_w 0.3 strap m2
     }
 
-    # Each island of diffusion is a list of column nets and the device of each gate between them.
+    # cell geometry beyond the rules
     variable tap_height 0.40
     variable gate_strap_height 0.20
 
@@ -116,6 +116,7 @@ namespace eval mosarray {
         return $sequence
     }
 
+    # Each island of diffusion is a list of column nets and the device of each gate between them.
     # Adjacent fingers share a column when they have a net in common; otherwise the
     # diffusion is broken. A new island is turned so that its right column can be shared.
     proc islands {p} {

@@ -60,22 +60,26 @@ def test_source_on_bulk_runs_down_to_the_rail_without_a_track(tmp_path):
     assert out.split() == ["D"]
 
 
-@pytest.mark.parametrize("params, message", [
-    ("type nmos pattern A devices {A {nf 2 d D g G s S}} colour red", "unknown parameter colour"),
-    ("type nmos pattern ABA devices {A {nf 3 d D g G s S} B {nf 1 d D2 g G2 s S}}", "do not split"),
-    ("type nmos pattern AB devices {A {nf 1 d D g G s S}}", "names no device"),
-    ("type nmos pattern A devices {A {nf 1 d D g G s S} B {nf 1 d D2 g G2 s S}}", "not in the pattern"),
-    ("type nmos w 1.003 pattern A devices {A {nf 1 d D g G s S}}", "5 nm grid"),
-    ("type nmos w 0.295 pattern A devices {A {nf 1 d D g G s S}}", "no room for a contact"),
-    ("type nmos l 0.125 pattern A devices {A {nf 1 d D g G s S}}", "Gat.a"),
-    ("type nmos strap_w 0.195 pattern A devices {A {nf 1 d D g G s S}}", "M2.a"),
-    ("type nmos pattern A devices {A {nf 1 d D g D s S}}", "not drawn yet"),
-    ("type nmos pattern A devices {A {nf 0 d D g G s S}}", "positive finger count"),
-    ("type nmos pattern A devices {A {nf 1 d D s S}}", "has no g"),
-    ("type nfet pattern A devices {A {nf 1 d D g G s S}}", "nmos or pmos"),
+@pytest.mark.parametrize("generator, params, message", [
+    ("mosarray", "type nmos pattern A devices {A {nf 2 d D g G s S}} colour red", "unknown parameter colour"),
+    ("mosarray", "type nmos pattern ABA devices {A {nf 3 d D g G s S} B {nf 1 d D2 g G2 s S}}", "do not split"),
+    ("mosarray", "type nmos pattern AB devices {A {nf 1 d D g G s S}}", "names no device"),
+    ("mosarray", "type nmos pattern A devices {A {nf 1 d D g G s S} B {nf 1 d D2 g G2 s S}}", "not in the pattern"),
+    ("mosarray", "type nmos w 1.003 pattern A devices {A {nf 1 d D g G s S}}", "5 nm grid"),
+    ("mosarray", "type nmos w 0.295 pattern A devices {A {nf 1 d D g G s S}}", "no room for a contact"),
+    ("mosarray", "type nmos l 0.125 pattern A devices {A {nf 1 d D g G s S}}", "Gat.a"),
+    ("mosarray", "type nmos strap_w 0.195 pattern A devices {A {nf 1 d D g G s S}}", "M2.a"),
+    ("mosarray", "type nmos pattern A devices {A {nf 1 d D g D s S}}", "not drawn yet"),
+    ("mosarray", "type nmos pattern A devices {A {nf 0 d D g G s S}}", "positive finger count"),
+    ("mosarray", "type nmos pattern A devices {A {nf 1 d D s S}}", "has no g"),
+    ("mosarray", "type nfet pattern A devices {A {nf 1 d D g G s S}}", "nmos or pmos"),
+    ("guardring", "kind ptap width 0.295", "no room for a contact"),
+    ("guardring", "kind ptap space 0", "space must be positive"),
+    ("guardring", "kind pwell", "ptap or nwell"),
+    ("guardring", "kind ptap width 0.402", "5 nm grid"),
 ])
-def test_bad_parameters_are_refused(tmp_path, params, message):
-    code, out, err = tcl(f"mosarray::params {{{params}}}", tmp_path)
+def test_bad_parameters_are_refused(tmp_path, generator, params, message):
+    code, out, err = tcl(f"{generator}::params {{{params}}}", tmp_path)
     assert code != 0
     assert message in err
 
@@ -84,18 +88,6 @@ def test_smallest_legal_sizes_are_accepted(tmp_path):
     tcl_ok("mosarray::params {type nmos w 0.30 l 0.13 strap_w 0.20 pattern A "
            "devices {A {nf 1 d D g G s S}}}", tmp_path)
     tcl_ok("guardring::params {kind ptap width 0.30 space 0.005}", tmp_path)
-
-
-@pytest.mark.parametrize("params, message", [
-    ("kind ptap width 0.295", "no room for a contact"),
-    ("kind ptap space 0", "space must be positive"),
-    ("kind pwell", "ptap or nwell"),
-    ("kind ptap width 0.402", "5 nm grid"),
-])
-def test_bad_ring_parameters_are_refused(tmp_path, params, message):
-    code, out, err = tcl(f"guardring::params {{{params}}}", tmp_path)
-    assert code != 0
-    assert message in err
 
 
 def test_ring_is_closed_around_the_box(tmp_path):
