@@ -1,9 +1,11 @@
-# noscell: primitives, benches and sign-off
+# noscell: primitives, comparators, benches and sign-off
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+# Many xschem processes started in one second can fail without the memory undo buffer.
+XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 
 CASE_DIR := tests/cases/primitives
 CELLS := $(sort $(basename $(notdir $(wildcard $(CASE_DIR)/*.tcl))))
@@ -14,11 +16,11 @@ PRIM := build/primitives
 # Each case has its own Magic process and folder. A ring case waits for the cell it encloses.
 inner_of = $(shell sed -n 's/^inner  *//p' $(CASE_DIR)/$(1).tcl)
 
-.PHONY: all primitives benches lvs-klayout ring-check pytest signoff test clean
+.PHONY: all primitives blocks benches lvs-klayout ring-check pytest signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: primitives benches signoff
+all: primitives blocks benches signoff
 
 primitives: $(PRIM)/primitives.spice
 
@@ -33,7 +35,30 @@ $(PRIM)/%.done: $(CASE_DIR)/%.tcl $(GENERATORS) $$(addprefix $(PRIM)/,$$(addsuff
 $(PRIM)/primitives.spice: $(patsubst %,$(PRIM)/%.done,$(CELLS))
 	cat $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).spice) > $@
 
-benches: build/benches/mosarray.sp
+# Comparator netlists from their schematics and sizes.tcl. xschem comments out the top
+# .subckt line, so it is restored here.
+COMPARATORS := te_comparator
+BLOCK_NETLISTS := $(foreach block,$(COMPARATORS),build/blocks/$(block)/$(block).spice)
+
+blocks: $(BLOCK_NETLISTS)
+
+$(BLOCK_NETLISTS): build/blocks/%.spice: blocks/%.sch $$(dir blocks/$$*)sizes.tcl xschemrc
+	mkdir -p $(dir $@)
+	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@).tmp $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@.tmp > $@
+	rm $@.tmp
+	grep -q '^\.subckt $(notdir $*) ' $@
+
+# Comparator benches: one xschem testbench per measurement, netlisted for each comparator
+BENCHES := $(sort $(basename $(notdir $(wildcard benches/*.sch))))
+BENCH_DECKS := $(foreach block,$(COMPARATORS),$(foreach bench,$(BENCHES),build/benches/$(block)/$(bench).spice))
+
+benches: build/benches/mosarray.sp $(BENCH_DECKS)
+
+build/benches/te_comparator/%.spice: benches/%.sch blocks/te_comparator/te_comparator.sym $(BLOCK_NETLISTS) xschemrc
+	mkdir -p $(dir $@)
+	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	grep -q '^xdut ' $@
 
 build/benches/mosarray.sp: benches/mosarray.tcl $(GENERATORS) $(wildcard $(CASE_DIR)/mosarray_*.tcl)
 	mkdir -p $(dir $@)
@@ -53,10 +78,11 @@ ring-check: primitives
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: primitives benches
+signoff: primitives blocks benches
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/te_comparator.toml
 
-test: primitives benches
+test: primitives blocks benches
 	$(MAKE) pytest
 	$(MAKE) lvs-klayout
 	$(MAKE) ring-check
