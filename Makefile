@@ -16,7 +16,7 @@ PRIM := build/primitives
 # Each case has its own Magic process and folder. A ring case waits for the cell it encloses.
 inner_of = $(shell sed -n 's/^inner  *//p' $(CASE_DIR)/$(1).tcl)
 
-.PHONY: all primitives blocks benches lvs-klayout ring-check pytest signoff test clean
+.PHONY: all primitives blocks benches sizing lvs-klayout ring-check pytest signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -63,6 +63,13 @@ build/benches/te_comparator/%.spice: benches/%.sch blocks/te_comparator/te_compa
 build/benches/mosarray.sp: benches/mosarray.tcl $(GENERATORS) $(wildcard $(CASE_DIR)/mosarray_*.tcl)
 	mkdir -p $(dir $@)
 	tclsh benches/mosarray.tcl $(wildcard $(CASE_DIR)/mosarray_*.tcl) > $@.tmp && mv $@.tmp $@
+
+# Sizing study of the TE comparator, run by hand outside CI. It writes the committed sizes.tcl
+# and its margin report, and takes about an hour on 6 cores.
+SIZING_JOBS ?= 6
+sizing: blocks benches
+	tclsh blocks/te_comparator/size.tcl --out blocks/te_comparator/sizes.tcl \
+	    --report blocks/te_comparator/sizing.md --work build/sizing --jobs $(SIZING_JOBS)
 
 lvs-klayout: primitives
 	$(PYTHON) checks/lvs_klayout.py --netlist $(PRIM)/primitives.spice --out build/lvs-klayout \

@@ -92,8 +92,11 @@ while step < 3
       let delay_ps = (tdec - tck)*1e12
       print delay_ps
       meas tran tclk1 when v(xdut.clk1)=$&half rise=1 td=$&tck
-      meas tran tbp when v(xdut.bp)=0.4 fall=1 td=$&tck
-      meas tran tbn when v(xdut.bn)=0.4 fall=1 td=$&tck
+      * A B node still above 0.4 V when CLK falls counts as falling then.
+      let tbp = tfall
+      let tbn = tfall
+      meas tran tbp when v(xdut.bp)=0.4 fall=1 from=$&tck to=$&tfall
+      meas tran tbn when v(xdut.bn)=0.4 fall=1 from=$&tck to=$&tfall
       meas tran bpk find v(xdut.bp) at=$&tclk1
       meas tran bnk find v(xdut.bn) at=$&tclk1
       let t_window_ps = (min(tbp, tbn) - tclk1)*1e12

@@ -10,7 +10,8 @@ T {switches} 420 -520 0 0 0.3 0.3 {}
 T {NMOS latch} 420 -320 0 0 0.3 0.3 {}
 T {D reset} 420 -120 0 0 0.3 0.3 {}
 T {input pair} 420 80 0 0 0.3 0.3 {}
-T {tail} 420 280 0 0 0.3 0.3 {}
+T {tail M10-11, one device of M10_nf fingers,
+drawn as two halves on the axis} 560 280 0 0 0.3 0.3 {}
 T {CLK1 generator} -160 -480 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -400 -350 0 0 {name=p2 lab=INP}
@@ -79,16 +80,11 @@ C {lab_pin.sym} 680 70 0 0 {name=l45 lab=BN}
 C {lab_pin.sym} 720 100 0 1 {name=l46 lab=INN}
 C {lab_pin.sym} 680 130 0 0 {name=l47 lab=X}
 C {lab_pin.sym} 680 100 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M10 l="tcleval([set te_comparator::M10_l]u)" w="tcleval([format %.4g [expr $te_comparator::M10_w*$te_comparator::M10_nf]]u)" ng="tcleval($te_comparator::M10_nf)" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l49 lab=X}
-C {lab_pin.sym} 280 300 0 0 {name=l50 lab=CLK}
-C {lab_pin.sym} 320 330 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 320 300 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 1 {name=M11 l="tcleval([set te_comparator::M11_l]u)" w="tcleval([format %.4g [expr $te_comparator::M11_w*$te_comparator::M11_nf]]u)" ng="tcleval($te_comparator::M11_nf)" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 270 0 0 {name=l53 lab=X}
-C {lab_pin.sym} 720 300 0 1 {name=l54 lab=CLK}
-C {lab_pin.sym} 680 330 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 680 300 0 0 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M10 l="tcleval([set te_comparator::M10_l]u)" w="tcleval([format %.4g [expr $te_comparator::M10_w*$te_comparator::M10_nf]]u)" ng="tcleval($te_comparator::M10_nf)" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 270 0 1 {name=l49 lab=X}
+C {lab_pin.sym} 480 300 0 0 {name=l50 lab=CLK}
+C {lab_pin.sym} 520 330 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 520 300 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=MD1 l="tcleval([set te_comparator::MD1_l]u)" w="tcleval([format %.4g [expr $te_comparator::MD1_w*$te_comparator::MD1_nf]]u)" ng="tcleval($te_comparator::MD1_nf)" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -430 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} -120 -400 0 0 {name=l58 lab=CLK}

@@ -12,6 +12,11 @@ The library is proved on a two-stage dynamic comparator with a transconductance-
 | guard ring (p+ substrate ring, or n+ ring in its own n-well) | primitives/guardring.tcl | built, three cases |
 | common-centroid differential pair, cross-coupled pair, current mirror | | not built yet |
 
+The TE comparator (blocks/te_comparator/) exists as an xschem schematic and symbol, with every size
+in one generated file, sizes.tcl, written by the sizing script size.tcl. It has no layout yet, so
+sign-off holds every row of its specification on the schematic netlist. The conventional
+double-tail comparator is not built yet.
+
 ## Set-up and use
 
 The machine needs Magic, Netgen, KLayout with its Python module, ngspice, xschem, tclsh with
@@ -28,6 +33,9 @@ make test     # what CI runs: build, pytest, KLayout LVS, ring check, signoff, a
 calls `make test` and prints `signoff/pending`.
 
 Other targets: `make primitives` (one Magic process and folder per case under build/primitives/),
+`make blocks` (the comparator netlists from their schematics and sizes.tcl), `make benches` (every
+testbench in benches/ netlisted for each comparator), `make sizing` (the sizing study, by hand and
+outside CI, about an hour on 6 cores),
 `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
 every built cell) and `make clean`.
 
@@ -76,9 +84,35 @@ Every port is labelled on metal in the cell. Rules the generators use are kept i
 ## Sign-off
 
 `signoff/primitives.toml` holds every case as a cell with R and C extraction, the MOS array bench and
-the fault ring_gap. The specification is locked: each configuration includes exactly its locked
-`NAME.limits.toml`, copied from the project's lock with `rsync -rl --exclude pending`. What is not built
-or not met yet stands in `signoff/pending`, which CI prints.
+the fault ring_gap. `signoff/te_comparator.toml` holds the TE comparator on its schematic at the six
+corners of the short run, with 30 mismatch samples of the offset at tt, and the faults
+input_half_width (M8 at half the fingers of M9, which must fail offset_3sigma) and
+tail_quarter_width (one of the four tail fingers, which must fail delay). The specification is
+locked: each configuration includes exactly its locked `NAME.limits.toml`, copied from the project's
+lock with `rsync -rl --exclude pending`. What is not built or not met yet stands in
+`signoff/pending`, which CI prints.
+
+## TE comparator
+
+The schematic follows the device table of the plan. The tail M10-11 is one device of M10_nf
+fingers of 0.15 um in the schematic, which the layout will draw as two halves on the axis, so the
+planted fault tail_quarter_width can leave three of four fingers out. CLK1 comes from two
+minimum-length inverters skewed for a fast rising edge (MD0-MD3). There is no kickback
+compensation in the cell: the kickback row is unmet and its attempts are recorded in
+doc/attempts/.
+
+| Testbench | Figures |
+|---|---|
+| benches/transient.sch | delay_ps, sign_ratio, energy_fj, energy_clk_fj, t_window_ps, b_diff_mv |
+| benches/offset.sch | offset_mv, one bisection of 14 steps a mismatch sample |
+| benches/kickback.sch | kickback_mv, kickback_diff_mv |
+| benches/leakage.sch | idd_ua (CLK held low), idd_clk_high_ua |
+| benches/noise.sch | noise_mv, from an S-curve of 320 small decisions |
+
+Each testbench runs standalone in xschem or ngspice with the models of its MODELS block, and sign-off
+replaces those with the corner's. sizes.tcl is read by xschem through the project's xschemrc, so
+the schematic and the netlists always carry the sizes of the file. blocks/te_comparator/sizing.md
+is the margin report of the last sizing run.
 
 ## Checks of our own
 
