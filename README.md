@@ -35,7 +35,7 @@ calls `make test` and prints `signoff/pending`.
 Other targets: `make primitives` (one Magic process and folder per case under build/primitives/),
 `make blocks` (the comparator netlists from their schematics and sizes.tcl), `make benches` (every
 testbench in benches/ netlisted for each comparator), `make sizing` (the sizing study, by hand and
-outside CI, about an hour on 6 cores),
+outside CI, 28 minutes with SIZING_JOBS=7),
 `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
 every built cell) and `make clean`.
 
