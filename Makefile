@@ -35,19 +35,14 @@ $(PRIM)/%.done: $(CASE_DIR)/%.tcl $(GENERATORS) $$(addprefix $(PRIM)/,$$(addsuff
 $(PRIM)/primitives.spice: $(patsubst %,$(PRIM)/%.done,$(CELLS))
 	cat $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).spice) > $@
 
-# Comparator netlists from their schematics and sizes.tcl. xschem comments out the top
-# .subckt line, so it is restored here.
+# Comparator netlists from their schematics and sizes.tcl
 COMPARATORS := te_comparator
 BLOCK_NETLISTS := $(foreach block,$(COMPARATORS),build/blocks/$(block)/$(block).spice)
 
 blocks: $(BLOCK_NETLISTS)
 
-$(BLOCK_NETLISTS): build/blocks/%.spice: blocks/%.sch $$(dir blocks/$$*)sizes.tcl xschemrc
-	mkdir -p $(dir $@)
-	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@).tmp $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@.tmp > $@
-	rm $@.tmp
-	grep -q '^\.subckt $(notdir $*) ' $@
+$(BLOCK_NETLISTS): build/blocks/%.spice: blocks/%.sch $$(dir blocks/$$*)sizes.tcl xschemrc blocks/netlist.tcl
+	tclsh blocks/netlist.tcl $< $@
 
 # Comparator benches: one xschem testbench per measurement, netlisted for each comparator
 BENCHES := $(sort $(basename $(notdir $(wildcard benches/*.sch))))

@@ -58,9 +58,9 @@ so its findings are covered on the schematic netlist. Figures marked "sizing run
        No sizing is made worse to catch it.
      - The worst delay is at Vcm = VDD - 0.1 V, 316.6 ps at ss, 1.08 V, 125 C (sizing run). The tail
        is one device of four 0.15 um fingers at L = 0.5 um, and the fault tail_quarter_width keeps
-       one of them. On the schematic that fault raises the delay to about 730 ps at ss, 1.08 V,
-       125 C and fails the delay row, which the fault entry of signoff/te_comparator.toml checks on
-       every landing.
+       one of them. On the schematic that fault raises the delay to 730 ps at ss, 1.08 V, 125 C
+       and fails the delay row (sign-off run, fault entry tail_quarter_width, which CI runs on every
+       landing).
    * - R4
      - serious
      - The best working naive sizing drew 234 fJ per comparison at tt, 1.2 V, 27 C, against a

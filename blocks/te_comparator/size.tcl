@@ -25,6 +25,7 @@ set require {
 
 # Library and command line
 set size_dir [file dirname [file normalize [info script]]]
+source [file join [file dirname $size_dir] netlist.tcl]
 foreach part {run rows probe main} {
     source [file join $size_dir size_$part.tcl]
 }

@@ -187,40 +187,12 @@ proc size::netlist {sizes folder} {
     set sizes_file [file join $folder sizes.tcl]
     write_sizes $sizes $sizes_file
     set netlist [file join $folder $cell.spice]
-    set raw $netlist.tmp
-    file delete -force $netlist $raw
-
-    set command [list env PDK=ihp-sg13g2 NOSCELL_SIZES=$sizes_file xschem -n -s -q -x \
-        --rcfile [file join $root xschemrc] --tcl {set undo_type memory} \
-        -o $folder -N [file tail $raw] [file join $root blocks $cell $cell.sch]]
-    if {[catch {exec {*}$command 2>@1} message]} {
-        error "xschem failed for $folder: $message"
-    }
-    if {![file exists $raw]} {
-        error "xschem wrote no netlist in $folder"
-    }
-
-    # xschem comments out the top .subckt line
-    set channel [open $raw]
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {$line eq ".end"} {
-            continue
-        }
-        regsub {^\*\*\.subckt } $line {.subckt } line
-        regsub {^\*\*\.ends} $line {.ends} line
-        lappend lines $line
-    }
-    close $channel
-    set text [join $lines \n]
-    if {![regexp -line "^\\.subckt $cell " $text]} {
-        error "$raw has no .subckt $cell line"
-    }
+    set text [netlist::schematic [file join $root blocks $cell $cell.sch] $netlist [list $sizes_file]]
 
     # The sizes file must have reached the netlist
     foreach device $devices {
         if {![regexp -line "^X$device \[^\n\]*" $text line]} {
-            error "$raw has no instance X$device"
+            error "$netlist has no instance X$device"
         }
         set nf [dict get $sizes ${device}_nf]
         set expected [dict create w [expr {[dict get $sizes ${device}_w] * $nf}] \
@@ -228,15 +200,11 @@ proc size::netlist {sizes folder} {
         dict for {key value} $expected {
             if {![regexp " $key=(\[0-9.eE+-\]+)u?( |\$)" $line -> written]
                 || abs($written - $value) > 1e-3 * $value} {
-                error "X$device in $raw does not carry $key = $value from [file tail $sizes_file]: $line"
+                error "X$device in $netlist does not carry $key = $value from [file tail $sizes_file]: $line"
             }
         }
     }
 
-    set channel [open $netlist w]
-    puts $channel $text
-    close $channel
-    file delete $raw
     return $netlist
 }
 

@@ -6,7 +6,6 @@ cd "$(dirname "$0")/../.."
 records=${*:-kickback_1 kickback_2}
 jobs=${JOBS:-3}
 limits=signoff/te_comparator.limits.toml
-xschem_run="xschem -n -s -q -x --rcfile $(pwd)/xschemrc --tcl"
 
 # Cell and bench decks as committed, copied once so that a rebuild during the run
 # cannot give the base and the variants different sizes.
@@ -94,11 +93,7 @@ for name in $records; do
     base=build/variants/base/te_comparator.spice
     sizes=blocks/te_comparator/variants/$name.sizes.tcl
     if [ -f "$sizes" ]; then
-        NOSCELL_SIZES=$(pwd)/$sizes PDK=ihp-sg13g2 $xschem_run 'set undo_type memory' \
-            -o "$(pwd)/$folder" -N base.spice.tmp blocks/te_comparator/te_comparator.sch > "$folder/xschem.log" 2>&1
-        sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' \
-            "$folder/base.spice.tmp" > "$folder/base.spice"
-        rm "$folder/base.spice.tmp"
+        tclsh blocks/netlist.tcl blocks/te_comparator/te_comparator.sch "$folder/base.spice" "$sizes"
         base=$folder/base.spice
     fi
     python3 blocks/te_comparator/variants/make_variant.py "$name" --base "$base" --out "$folder/te_comparator.spice"
