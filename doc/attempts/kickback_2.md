@@ -31,7 +31,7 @@ the record).
 ## Run and figures
 
 <!-- begin figures -->
-Made by `doc/attempts/run_attempt.sh` on sizes.tcl d4ba2886aa (modified against commit f428072). Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_2, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
+Made by `doc/attempts/run_attempt.sh` on sizes.tcl d4ba2886aa (as in commit 4fb5b07). Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_2, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
 
 | Row | Limit | Cell without compensation | kickback_2 |
 |---|---|---|---|

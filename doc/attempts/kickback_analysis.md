@@ -20,7 +20,7 @@ the pin voltage, and the gate charge is integrated. The two methods agree within
 the table, so the kick is the pair's gate charge and little else.
 
 <!-- begin figures -->
-Made by `doc/attempts/run_attempt.sh` on sizes.tcl d4ba2886aa (modified against commit f428072): `signoff sim build/variants/base/base.toml charge --schematic --corner CORNER` runs doc/attempts/charge.spice on the cell as built, and the static charge is a plain ngspice run in build/variants/base/static/CORNER.
+Made by `doc/attempts/run_attempt.sh` on sizes.tcl d4ba2886aa (as in commit 4fb5b07): `signoff sim build/variants/base/base.toml charge --schematic --corner CORNER` runs doc/attempts/charge.spice on the cell as built, and the static charge is a plain ngspice run in build/variants/base/static/CORNER.
 
 | Figure | tt_1v20_27 | ff_1v32_m40 |
 |---|---|---|
