@@ -60,7 +60,7 @@ build/benches/mosarray.sp: benches/mosarray.tcl $(GENERATORS) $(wildcard $(CASE_
 	tclsh benches/mosarray.tcl $(wildcard $(CASE_DIR)/mosarray_*.tcl) > $@.tmp && mv $@.tmp $@
 
 # Sizing study of the TE comparator, run by hand outside CI. It writes the committed sizes.tcl
-# and its margin report, and took 28 minutes with SIZING_JOBS=7.
+# and its margin report, and took 51 minutes with SIZING_JOBS=6 on six cores (taskset -c 2-7).
 SIZING_JOBS ?= 6
 sizing: blocks benches
 	tclsh blocks/te_comparator/size.tcl --out blocks/te_comparator/sizes.tcl \

@@ -5,8 +5,10 @@ The plan for the primitive library and the TE comparator went through a design r
 design work started. Each finding below is kept with the run that covers it, so that a later change
 to the design cannot quietly bring the failing case back. The TE comparator exists as a schematic,
 so its findings are covered on the schematic netlist. Figures marked "sizing run" come from
-``make sizing`` (build/sizing/c002, reported in blocks/te_comparator/sizing.md), and figures marked
-"sign-off run" from ``signoff run signoff/te_comparator.toml`` on the same sizes.
+``make sizing`` (build/sizing/c003, reported in blocks/te_comparator/sizing.md), and figures marked
+"sign-off run" from ``signoff run signoff/te_comparator.toml`` on the same sizes. R11 came from a
+second reading of the plan, and R12 to R17 from a reading of the rewritten sizing sections against
+four feasibility probes of the comparator in the kit.
 
 .. list-table::
    :header-rows: 1
@@ -26,15 +28,15 @@ so its findings are covered on the schematic netlist. Figures marked "sizing run
        delay and energy. The row may be listed as out of reach only after analysis and three
        recorded attempts.
      - The offset rows and the kickback row of signoff/te_comparator.toml, and the sizing run at
-       four corners. The pair is 6 um / 0.2 um per device in eight fingers (1.2 um2). Offset sigma
-       over 200 samples is 7.17 mV at tt and 6.97 mV at ff, 1.32 V, -40 C, but 8.15 mV at ss,
-       1.08 V, 125 C and 9.04 mV at fs, 1.08 V, -40 C (sizing run), so the release run will miss the
-       8 mV row at those corners. Kickback is 60.3 mV at ff, 1.32 V, -40 C and Vcm = 1.22 V (sizing
-       run). The cell carries no compensation. doc/attempts/kickback_analysis.md gives the charge per
-       pin and the least energy a compensation from VDD needs, and kickback_1.md and kickback_2.md
-       record two compensated variants, neither of which fits the energy rule. The worst kick is the
-       charge coming back when the pair turns off in reset, not the dip before the decision. Open:
-       a third attempt, and the offset at the slow and cold corners.
+       four corners. The pair is 6 um / 0.2 um per device in eight fingers (1.2 um2). Kickback is
+       60.3 mV at ff, 1.32 V, -40 C and Vcm = 1.22 V (sizing run), and the cell carries no
+       compensation. doc/attempts/kickback_analysis.md gives the charge drawn by each pin and the
+       least energy a compensation from VDD needs. Three variants are recorded: a replica on a
+       clocked node (kickback_1.md) and a smaller pair with that replica (kickback_2.md), neither of
+       which fits the energy rule, and a tail that stops before deep triode (kickback_3.md), which
+       fits it at 32.6 mV but is not in the cell for the reasons its record gives. The worst kick is
+       the charge coming back when the pair turns off in reset, not the dip before the decision.
+       Offset at the slow and cold corners is R14.
    * - R2
      - serious
      - With the paper's sizes at L = 0.13 um both B nodes pass 0.4 V about 37 ps after CLK (27 ps
@@ -46,7 +48,7 @@ so its findings are covered on the schematic netlist. Figures marked "sizing run
      - The transient bench prints t_window_ps (CLK1 at VDD/2 against the faster B node falling
        through 0.4 V) and b_diff_mv (the B difference when CLK1 crosses VDD/2) for every 50 mV
        decision. CLK1 comes from two skewed minimum-length inverters, about 53 ps after CLK at tt.
-       The narrowest window is 79.6 ps at fs, 1.08 V, -40 C and Vcm = 0.84 V (sizing run, six cold
+       The narrowest window is 77.0 ps at fs, 1.08 V, -40 C and Vcm = 0.84 V (sizing run, six cold
        and slow corners), and the delay and sign rows hold at the six corners of the sign-off run.
    * - R3
      - serious
@@ -56,21 +58,21 @@ so its findings are covered on the schematic netlist. Figures marked "sizing run
      - The hazard text is corrected. The fault is run on the schematic as soon as sizes.tcl exists,
        and if no sizing that meets every row makes it fail, the miss is listed with the analysis.
        No sizing is made worse to catch it.
-     - The worst delay is at Vcm = VDD - 0.1 V, 316.6 ps at ss, 1.08 V, 125 C (sizing run). The tail
+     - The worst delay is at Vcm = VDD - 0.1 V, 317.6 ps at ss, 1.08 V, 125 C (sizing run). The tail
        is one device of four 0.15 um fingers at L = 0.5 um, and the fault tail_quarter_width keeps
-       one of them. On the schematic that fault raises the delay to 730 ps at ss, 1.08 V, 125 C
-       and fails the delay row (sign-off run, fault entry tail_quarter_width, which CI runs on every
-       landing).
+       one of them. On the schematic that fault raises the delay to 554 ps at ss, 1.08 V, -40 C and
+       728 ps at ss, 1.08 V, 125 C (sizing run) and fails the delay row (sign-off run, fault entry
+       tail_quarter_width, which CI runs on every landing).
    * - R4
      - serious
      - The best working naive sizing drew 234 fJ per comparison at tt, 1.2 V, 27 C, against a
        150 fJ limit. The latch alone took 155 fJ.
      - An energy budget of eight items adding up to 150 fJ, which every sizing candidate is held to.
-     - The energy row of signoff/te_comparator.toml at tt. The chosen sizes draw 145.9 fJ at
-       Vcm = 0.7 V (sizing run), within the 150 fJ row but above the 140 fJ the plan holds the
-       schematic to, so 4 fJ rather than 10 fJ are left for wiring. Sizes that met 140 fJ missed the
-       offset row at tt (about 8.8 mV over 8 samples, with a faster tail) in scratch runs made
-       before the sizing run, which are not kept. Open until the first extraction.
+     - The energy row of signoff/te_comparator.toml at tt. The chosen sizes draw 141.0 fJ at
+       Vcm = 1.1 V (sizing run), within the 150 fJ row but 1 fJ above the 140 fJ the plan holds the
+       schematic to. The sizing report splits it by VDD branch: at Vcm = 0.7 V the latch PMOS draw
+       49.9 fJ in evaluation and 39.1 fJ in reset, the B precharge 34.2 fJ and the CLK1 generator
+       17.6 fJ. Open until the first extraction.
    * - R5
      - serious
      - The review read the kit's KLayout LVS as keeping dummy devices whose terminals all sit on
@@ -127,25 +129,106 @@ so its findings are covered on the schematic netlist. Figures marked "sizing run
      - The plan's leakage figures were off. A wide-finger NMOS leaks 13.4 nA/um (not 7) at ff,
        125 C, 1.32 V, and a PMOS at L = 0.5 um leaks 1.4 nA/um against 15 nA/um at 0.13 um.
      - The figures are corrected, and a longer L is named as a remedy for PMOS off devices only.
-     - The leakage row: 0.134 uA at ff, 1.32 V, 125 C (sizing run), with the CLK1 generator, the
+     - The leakage row: 0.127 uA at ff, 1.32 V, 125 C (sizing run), with the CLK1 generator, the
        switches and the tail as the off devices.
+   * - R11
+     - serious
+     - Latch memory, from a second reading of the plan. Reset has no equaliser, so after a decision
+       the losing output is pulled back up by M0-1 alone. With weak M0-1 at ss and 1.08 V it can
+       still sit below the winner at the next CLK rise, M5 then favours the old decision, and a
+       -2 mV input in that cycle can come out wrong. A sign bench with one polarity a run never
+       sees it.
+     - sign_ratio is the worst +/-2 mV decision taken at 500 MHz in the cycle right after a 50 mV
+       decision of the opposite sign, for both polarities, at every Vcm and corner.
+     - The transient bench. With M0-1 at 1.0 um, the first sizing tried, it found sign_ratio = 0.44
+       at ss, 1.08 V, -40 C and Vcm = 0.7 V (an earlier run of doc/attempts/run_attempt.sh). The
+       sizing now judges sign at ss, 1.08 V, 125 C and at the cold corners of the CLK1 window,
+       with 0.756 at ss, 1.08 V, 125 C and Vcm = 0.7 V the worst (sizing run), and the sign-off run
+       holds it at all six corners. The offset bench showed no memory effect at tt: forcing a +/-50 mV decision before
+       every bisection step moved the result by less than its 0.02 mV resolution.
+   * - R12
+     - serious
+     - Four feasibility probes found that the latch devices set most of the offset, that offset,
+       energy and kickback trade against each other in every sizing, and that `set rndseed` in
+       .spiceinit leaves the kit's mismatch draws random in ngspice-45.
+     - The plan gives the offset split by device group, the gain lever, the origin of the kick,
+       the energy rule with measured branches, and the fixed-seed mechanism. The limits stay.
+     - The sizing report (blocks/te_comparator/sizing.md) splits the offset sigma of the chosen
+       point by device group with the other groups' mismatch off (mm_ok=0) at the four offset
+       corners, and the energy by VDD branch at tt with ammeters in the branches. At fs, 1.08 V,
+       -40 C the groups give 4.55 mV (input pair), 3.06 (M6-7), 5.84 (M4-5), 1.94 (M0-1), 1.11
+       (M2-3) and 0.12 (the rest), and M4-5 give only 2.76 mV at tt, so the NMOS latch sets the
+       offset at the fast-NMOS cold corner (sizing run).
+       tests/test_size.py checks the latch PMOS reset energy against the losing output's recharge,
+       C_OUT VDD^2 with C_OUT from the probe, within 20 %. Every deck of the sizing fixes its draws
+       with ``.option seed=N``.
+   * - R13
+     - serious
+     - The CLK1 window was screened at ff and -40 C, but every probe had its narrowest window at
+       fs, 1.08 V, -40 C. A positive window alone did not prove a decision either.
+     - The sizing screens the window at fs, 1.08 V, -40 C and the other cold corners, judges delay
+       and sign there as well, and the transient bench prints the B difference when CLK1 crosses
+       VDD/2. The CLK1 generator timed from B is dropped.
+     - The sizing report's crossing table, at six cold corners and every Vcm. The narrowest window
+       is 77.0 ps at fs, 1.08 V, -40 C and Vcm = 0.84 V, and sign there is 0.996 or more (sizing
+       run). The B difference at CLK1 is as small as 0.17 mV at sf, 1.08 V, -40 C, because CLK1
+       closes the switches before B has moved, which the decision rows show to be harmless. It is
+       printed and decides nothing.
+   * - R14
+     - serious
+     - Every probe took offset at tt only, while the release run judges both offset rows at all 21
+       corners, and offset grows fast as the CLK1 window shrinks.
+     - The sizing runs offset over 30 samples at tt, fs 1.08 V -40 C, ff 1.32 V -40 C and ss 1.08 V
+       125 C, aiming below 7 mV at the worst of them, and over 200 samples for the chosen point.
+     - The sizing report. Over 200 samples the chosen point gives 7.01 mV at tt, 8.97 mV at fs,
+       1.08 V, -40 C, 6.81 mV at ff, 1.32 V, -40 C and 7.95 mV at ss, 1.08 V, 125 C, and mean + 3
+       sigma is 27.2 mV at fs, 1.08 V, -40 C and 24.2 mV at ss, 1.08 V, 125 C (sizing run). The release
+       run will therefore miss both offset rows at fs, 1.08 V, -40 C and offset_3sigma at ss, 1.08 V,
+       125 C, which signoff/pending lists under te_comparator-full. The 7 mV aim is not met. In
+       scratch sweeps of about 100 sizings (30 samples at tt and at fs, 1.08 V, -40 C, not kept),
+       every point below 8 mV at fs, 1.08 V, -40 C drew about 158 fJ or more, and the points near
+       141 fJ gave 9.2 to 9.9 mV there. Open.
+   * - R15
+     - serious
+     - A quarter of a 0.3 um tail half is 0.075 um, below the kit's 0.15 um minimum, so
+       tail_quarter_width could not be drawn.
+     - M10-11 are drawn in fingers of at least 0.15 um, a count divisible by four, and the fault
+       leaves three of four out in sizes.tcl.
+     - The tail is four fingers of 0.15 um at L = 0.5 um, and size.tcl only builds candidates whose
+       finger count is divisible by four. The sizing report plants the fault on the chosen point
+       and runs the delay row at ss, 1.08 V at both temperatures and the cold corners. It gives
+       554 ps at ss, 1.08 V, -40 C and 728 ps at ss, 1.08 V, 125 C (sizing run).
+       The sign-off run catches it on every landing (fault entry tail_quarter_width).
+   * - R16
+     - serious
+     - A fault that no good sizing catches could stand at a release as a listed miss on analysis
+       alone.
+     - A fault miss needs the analysis and three recorded attempts, each a sizing that meets every
+       row, run with the fault planted, as a row does.
+     - Both faults that change sizes.tcl are caught on the chosen point in the sizing report and in
+       the sign-off run, so no fault miss is listed.
+   * - R17
+     - serious
+     - The plan spent a compensation item that the energy rule no longer has, and its 10 fJ wiring
+       allowance ignored the growth of the crowbar with the B capacitance and the CLK1 and X nets.
+     - A compensation enters the cell only where it fits the energy rule with every other row held,
+       and the allowance is set net by net and held against the first extraction before sizes are
+       frozen.
+     - The cell has no compensation. doc/attempts/ records three kickback circuits, of which only
+       kickback_3 (a tail that stops before deep triode, 32.6 mV) fits the energy rule, and it is
+       not in the cell for the reasons its record gives. Open until the first extraction, which
+       will set the allowance net by net.
 
-Second review of the plan
--------------------------
+Open findings
+-------------
 
-A second reading of the plan and the specification (issue 6) found one more case.
+These findings are not closed by a run yet:
 
-Latch memory (case 1). The TE latch has no equaliser, so after a decision the losing output is
-pulled back up by M0-1 alone. With weak M0-1 at ss and 1.08 V, OUTN could still sit below OUTP at
-the next CLK rise after a decision for INP, and M5 would then favour the old decision, so a -2 mV
-input in that cycle could come out wrong.
+- R1: the kickback row is missed (60.3 mV against 10 mV) and stays in signoff/pending with three
+  recorded attempts.
+- R4 and R17: the energy allowance for wiring is set against the first extraction, which needs the
+  layout.
+- R7 and R8: the double-tail configuration and the release runs are not built yet.
+- R14: offset at fs, 1.08 V, -40 C and ss, 1.08 V, 125 C misses the 8 mV and 24 mV rows over 200
+  samples, so the release run will miss them.
 
-The transient bench now takes every +/-2 mV decision at 500 MHz in the cycle directly after a 50 mV
-decision of the opposite sign, for both polarities, at every Vcm and corner, and sign_ratio is the
-worst of them. With M0-1 at 1.0 um, the first sizing tried, the bench found sign_ratio = 0.44 at ss,
-1.08 V, -40 C and Vcm = 0.7 V (an earlier run of doc/attempts/run_attempt.sh, whose record has since
-been regenerated on the chosen sizes). Both decisions had the right sign but were still unfinished
-at the end of the evaluation half period. With M0-1 at 1.2 um the sizing run holds sign at 0.85 or
-more at ss at both temperatures and at tt, and the sign-off run holds it at all six corners. The offset bench showed no memory
-effect at tt: forcing a +/-50 mV decision before every bisection step moved the result by less than
-its 0.02 mV resolution.

@@ -79,7 +79,6 @@ def test_row_limit(row, name, corner, below, above, lower_is_better):
     ("energy", "energy_fj", "tt_1v20_27", 140, True),
     ("sign", "sign_ratio", "ss_1v08_125", 0.6, False),
     ("t_window", "t_window_ps", "tt_1v08_m40", 20, False),
-    ("b_diff", "b_diff_mv", "sf_1v08_m40", 10, False),
 ])
 def test_row_target(row, name, corner, target, lower_is_better):
     step = 0.001 * target
@@ -128,7 +127,7 @@ def test_offset_3sigma_limit(sign):
 @pytest.mark.parametrize("order", [1, -1])
 def test_delay_worst_corner(order):
     records = [record("ss_1v08_m40", 340), record("ss_1v08_125", 330, run="hot")][::order]
-    result = judge("delay", records)
+    result = judge("delay", records, corners="ss_1v08_m40 ss_1v08_125")
     assert float(result["worst"]) == 340
     assert result["crossing"].startswith("ss_1v08_m40")
 
@@ -137,7 +136,7 @@ def test_delay_worst_corner(order):
 def test_delay_worst_vcm(order):
     records = [record("ss_1v08_m40", 300, vcm="0.7"), record("ss_1v08_m40", 310, vcm="0.98"),
                record("ss_1v08_125", 200)][::order]
-    result = judge("delay", records)
+    result = judge("delay", records, corners="ss_1v08_m40 ss_1v08_125")
     assert float(result["worst"]) == 310
     assert result["crossing"] == "ss_1v08_m40, Vcm 0.98 V"
 
@@ -147,7 +146,7 @@ def test_sign_worst_is_smallest(order):
     records = [record("ss_1v08_125", 0.7, vcm="0.7", name="sign_ratio"),
                record("ss_1v08_m40", 0.55, vcm="0.84", name="sign_ratio"),
                record("tt_1v20_27", 0.9, vcm="1.1", name="sign_ratio")][::order]
-    result = judge("sign", records)
+    result = judge("sign", records, corners="ss_1v08_125 ss_1v08_m40 tt_1v20_27")
     assert float(result["worst"]) == 0.55
     assert "ss_1v08_m40" in result["crossing"] and "Vcm 0.84 V" in result["crossing"]
 
@@ -226,6 +225,13 @@ def test_log_garbled_line_fails(tmp_path, line):
     assert str(tmp_path) in tcl_error(f"size::parse_log {tmp_path}")
 
 
+def test_log_tolerates_lost_b_fall_only(tmp_path):
+    log = ("delay_ps = 300\nError: measure  tbn  when(WHEN) : out of interval\n"
+           " meas tran tbn when v(xdut.bn)=0.4 fall=1 from=2.0e-08 to=2.1e-08 failed!\n"
+           "t_window_ps = 40\n")
+    assert parse(tmp_path, log).split() == ["delay_ps=300.0@", "t_window_ps=40.0@"]
+
+
 @pytest.mark.parametrize("line", ["Error: measure  tdec  :  (WHEN) : out of interval",
                                   " meas tran tdec when v(dout)=0.6 rise=1 failed!",
                                   "doAnalyses: TRAN:  Timestep too small; time = 2e-08"])
@@ -298,7 +304,7 @@ def sweep_run(tmp_path, deck=FAKE, *extra):
     return size("--out", tmp_path / "sizes.tcl", "--report", tmp_path / "report.md",
                 "--work", tmp_path / "work", "--start", START, "--deck", f"transient={deck}",
                 "--benches", "transient", "--corners", "ss_1v08_125", "--no-probe",
-                "--sweep", CASES / "sweep_none.tcl", *extra)
+                "--no-branches", "--no-faults", "--sweep", CASES / "sweep_none.tcl", *extra)
 
 
 def test_sweep_with_fake_bench(tmp_path):
@@ -318,12 +324,30 @@ def test_sweep_with_fake_bench(tmp_path):
     assert "variable M8_nf 6" in written and "variable M9_nf 6" in written
 
 
+def test_changes_are_against_the_start_when_it_is_overwritten(tmp_path):
+    sizes = tmp_path / "sizes.tcl"
+    shutil.copy(START, sizes)
+    done = size("--out", sizes, "--report", tmp_path / "report.md", "--work", tmp_path / "work",
+                "--start", sizes, "--deck", f"transient={FAKE}", "--benches", "transient",
+                "--corners", "ss_1v08_125", "--no-probe", "--no-branches", "--no-faults",
+                "--sweep", CASES / "sweep_two.tcl")
+    assert done.returncode == 2, done.stderr
+    report = (tmp_path / "report.md").read_text()
+    assert re.search(r"^\| \S+/c001 \| M8_nf 6, M9_nf 6 \|", report, re.M)
+    assert re.search(r"^\| \S+/c002 \|  \|", report, re.M)
+
+
+def test_reported_row_has_no_status_of_its_own():
+    result = judge("b_diff", [record("fs_1v08_m40", 0.1, name="b_diff_mv")], corners="fs_1v08_m40")
+    assert result["status"] == "reported"
+
+
 def test_offset_samples_with_fixed_seeds(tmp_path):
     done = size("--out", tmp_path / "sizes.tcl", "--report", tmp_path / "report.md",
                 "--work", tmp_path / "work", "--start", START, "--no-probe",
                 "--deck", f"offset={CASES / 'fake_offset.spice'}", "--benches", "offset",
                 "--corners", "tt_1v20_27", "--samples", "3", "--final-samples", "4",
-                "--sweep", CASES / "sweep_none.tcl")
+                "--no-split", "--no-faults", "--sweep", CASES / "sweep_none.tcl")
     assert done.returncode == 0, done.stderr
     report = (tmp_path / "report.md").read_text()
     assert re.search(r"\| offset_sigma \| .* \| tt_1v20_27, 4 samples \| .*/c001/final/offset/tt_1v20_27 \|", report)
@@ -382,6 +406,136 @@ def test_missing_bench_deck_fails(tmp_path):
     assert "absent.spice" in done.stderr
 
 
+# Offset by device group
+
+CELL = """.subckt te_comparator VDD VSS CLK INP INN OUTP OUTN
+XM0 OUTP DN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM8 BP INP X VSS sg13_lv_nmos w=6u l=0.2u ng=8 m=1
+XM9 BN INN X VSS sg13_lv_nmos w=6u l=0.2u ng=8 m=1
+XMD3 CLK1 CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 m=1
+XM12 BP CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+.ends"""
+
+
+def tcl_text(text):
+    return "{" + text + "}"
+
+
+def test_mismatch_netlist_keeps_only_the_group():
+    out = tcl(f"puts [size::mismatch_netlist {tcl_text(CELL)} {{M8 M9}}]")
+    lines = {line.split()[0]: line for line in out.splitlines() if line.startswith("X")}
+    assert not lines["XM8"].endswith("mm_ok=0") and not lines["XM9"].endswith("mm_ok=0")
+    assert all(lines[name].endswith(" mm_ok=0") for name in ("XM0", "XMD3", "XM12"))
+
+
+def test_mismatch_netlist_unknown_device_fails():
+    assert "XM7" in tcl_error(f"size::mismatch_netlist {tcl_text(CELL)} {{M8 M7}}")
+
+
+def test_mismatch_netlist_existing_mm_ok_fails():
+    text = CELL.replace("XM0 OUTP DN VDD VDD sg13_lv_pmos w=1.2u", "XM0 OUTP DN VDD VDD sg13_lv_pmos mm_ok=1 w=1.2u")
+    assert "mm_ok" in tcl_error(f"size::mismatch_netlist {tcl_text(text)} {{M8 M9}}")
+
+
+def test_groups_leave_the_rest():
+    out = tcl("puts [size::group_members {pair {M8 M9}} {M0 M8 M9 MD3}]")
+    assert out.split() == ["pair", "{M8", "M9}", "rest", "{M0", "MD3}"]
+    assert "M7" in tcl_error("size::group_members {pair {M7 M9}} {M0 M8 M9}")
+
+
+def test_offset_split_with_fake_bench(tmp_path):
+    done = size("--out", tmp_path / "sizes.tcl", "--report", tmp_path / "report.md",
+                "--work", tmp_path / "work", "--start", START, "--no-probe", "--no-faults",
+                "--deck", f"offset={CASES / 'fake_offset.spice'}", "--benches", "offset",
+                "--corners", "tt_1v20_27", "--samples", "5", "--final-samples", "5",
+                "--sweep", CASES / "sweep_none.tcl")
+    assert done.returncode == 0, done.stderr
+    report = (tmp_path / "report.md").read_text()
+    # the fake bench reads only the input pair, so every other group is exactly zero
+    pair = re.search(r"^\| input pair \| M8, M9 \| (\S+) \|$", report, re.M)
+    full = re.search(r"^\| every device \| \| (\S+) \|$", report, re.M)
+    # switching the other devices' mismatch off changes the pair's draws, so both are only checked to be nonzero
+    assert pair and full and float(pair[1]) > 0 and float(full[1]) > 0
+    for group in ("M6-7", "M4-5", "M0-1", "M2-3", "rest"):
+        other = re.search(rf"^\| {group} \| [^|]+ \| (\S+) \|$", report, re.M)
+        assert other and abs(float(other[1])) < 1e-6, group
+    deck = (tmp_path / "work" / "c001" / "split" / "M6-7" / "te_comparator.spice").read_text()
+    assert re.search(r"^XM8 .* mm_ok=0$", deck, re.M) and re.search(r"^XM6 .*m=1$", deck, re.M)
+
+
+# Energy by VDD branch
+
+def test_branch_netlist_moves_vdd_terminals_but_not_bulks():
+    out = tcl(f"lassign [size::branch_netlist {tcl_text(CELL)} {{latch {{M0 M1}} clk1 {{MD*}} "
+              f"compensation {{MK*}}}}] text found\nputs $text\nputs FOUND=$found")
+    assert "XM0 OUTP DN vdd_latch VDD sg13_lv_pmos" in out
+    assert "XMD3 CLK1 CLKB vdd_clk1 VDD sg13_lv_pmos" in out
+    assert "XM12 BP CLK VDD VDD" in out
+    assert "Vbranch_latch VDD vdd_latch 0" in out and "Vbranch_clk1 VDD vdd_clk1 0" in out
+    assert "Vbranch_compensation" not in out
+    assert out.strip().endswith("FOUND=latch M0 clk1 MD3 compensation {}")
+
+
+def test_branch_device_without_vdd_fails():
+    assert "XM8" in tcl_error(f"size::branch_netlist {tcl_text(CELL)} {{pair {{M8}}}}")
+
+
+def test_branch_deck_without_control_fails(tmp_path):
+    deck = tmp_path / "bench.spice"
+    deck.write_text(re.sub(r"\.control.*\.endc\n", "", FAKE.read_text(), flags=re.S))
+    assert "no .control block" in tcl_error(f"size::branch_deck cell.spice tt_1v20_27 {deck} {{latch M0}}")
+
+
+# Faults on the chosen point
+
+def test_fault_planted_on_sizes(tmp_path):
+    sizes = ROOT / "blocks" / "te_comparator" / "sizes.tcl"
+    out = tcl(f"puts [dict get [size::plant_fault {sizes} tests/faults/tail_quarter_width.patch "
+              f"{tmp_path}/planted.tcl] M10_nf]")
+    committed = re.search(r"variable M10_nf (\d+)", sizes.read_text())[1]
+    assert int(out) * 4 == int(committed)
+
+
+@pytest.mark.parametrize("patch", ["absent.patch", "garbled.patch", "stale.patch"])
+def test_fault_patch_that_cannot_apply_fails(tmp_path, patch):
+    (tmp_path / "garbled.patch").write_text("--- a/sizes.tcl\n+++ b/sizes.tcl\n@@ -1,2 +1,2 @@ nonsense\n")
+    (tmp_path / "stale.patch").write_text((ROOT / "tests/faults/tail_quarter_width.patch").read_text()
+                                          .replace("-    variable M10_nf 4", "-    variable M10_nf 12"))
+    message = tcl_error(f"size::plant_fault {START} {tmp_path / patch} {tmp_path}/planted.tcl")
+    assert patch in message
+
+
+def test_fault_not_caught_is_reported(tmp_path):
+    done = size("--out", tmp_path / "sizes.tcl", "--report", tmp_path / "report.md",
+                "--work", tmp_path / "work", "--start", START, "--deck", f"transient={FAKE}",
+                "--benches", "transient", "--corners", "ss_1v08_125", "--no-probe", "--no-branches",
+                "--sweep", CASES / "sweep_none.tcl")
+    assert done.returncode == 2, done.stderr
+    report = (tmp_path / "report.md").read_text()
+    # the fake bench prints the same delay whatever the tail, so the fault stays uncaught
+    assert re.search(r"^\| tail_quarter_width \| tests/faults/tail_quarter_width.patch \| delay \| "
+                     r"ss_1v08_125 \| 320 \| .* \| 350 \| no \|", report, re.M)
+    assert "Not caught on the chosen point: tail_quarter_width." in report
+    planted = (tmp_path / "work" / "c001" / "faults" / "tail_quarter_width" / "te_comparator.spice").read_text()
+    assert re.search(r"^XM10 .* ng=1 ", planted, re.M)
+
+
+# Crossings
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_table_worst_at_each_vcm(order):
+    records = [record("ss_1v08_125", 300, vcm="0.7"), record("ss_1v08_125", 330, vcm="0.7", run="late"),
+               record("ss_1v08_125", 310, vcm="0.98")][::order]
+    out = tcl(f"puts [join [size::crossing_table [dict create delay [dict get $size::rows delay]] "
+              f"[list {' '.join(records)}] transient ss_1v08_125] \n]")
+    assert "| delay | ss_1v08_125 | 0.7 V: 330, 0.98 V: 310 | 330 | late |" in out
+    signs = [record("ss_1v08_125", 0.7, vcm="0.7", name="sign_ratio"),
+             record("ss_1v08_125", 0.9, vcm="0.7", name="sign_ratio", run="low")][::order]
+    out = tcl(f"puts [join [size::crossing_table [dict create sign [dict get $size::rows sign]] "
+              f"[list {' '.join(signs)}] transient ss_1v08_125] \n]")
+    assert "| sign | ss_1v08_125 | 0.7 V: 0.7 | 0.7 |" in out
+
+
 # Expressions (1), (7) and (8) against the probe transient and operating points
 
 @pytest.fixture(scope="module")
@@ -417,3 +571,37 @@ def test_saturation_expression_against_operating_point(probe):
     ratio = probe["gm_eff_8_us"] / probe["gm_saturation_us"]
     assert within(ratio, SATURATION_TOLERANCE), probe
     assert not within(2 * ratio, SATURATION_TOLERANCE) and not within(ratio / 2, SATURATION_TOLERANCE)
+
+
+# Energy branches against the losing output's recharge, C_OUT VDD^2 from the probe
+
+ENERGY_TOLERANCE = 0.2
+
+
+@pytest.fixture(scope="module")
+def energy(tmp_path_factory):
+    work = tmp_path_factory.mktemp("energy")
+    done = size("energy", "--start", START, "--work", work)
+    assert done.returncode == 0, done.stderr
+    table = {}
+    for vcm, branch, phase, value in re.findall(r"^energy (\S+) (\w+) (\w+) = (\S+)$", done.stdout, re.M):
+        table[(float(vcm), branch, phase)] = float(value)
+    return table
+
+
+def test_latch_reset_energy_against_hand_figure(probe, energy):
+    hand = probe["cout_ff"] * 1.2 ** 2
+    low = min(vcm for vcm, _, _ in energy)
+    ratio = energy[(low, "latch", "reset")] / hand
+    assert within(ratio, ENERGY_TOLERANCE), (energy, hand)
+    assert not within(2 * ratio, ENERGY_TOLERANCE) and not within(ratio / 2, ENERGY_TOLERANCE)
+    # the evaluation half period, where the crowbar sets the row, must not pass for the reset
+    assert not within(energy[(low, "latch", "evaluation")] / hand, ENERGY_TOLERANCE)
+
+
+def test_branches_within_total(energy):
+    for vcm in {vcm for vcm, _, _ in energy}:
+        parts = sum(value for (at, branch, _), value in energy.items() if at == vcm and branch != "total")
+        total = energy[(vcm, "total", "evaluation")] + energy[(vcm, "total", "reset")]
+        assert 0.9 * total < parts < 1.01 * total, vcm
+        assert all(value > -0.5 for (at, _, _), value in energy.items() if at == vcm)

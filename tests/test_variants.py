@@ -141,10 +141,10 @@ def test_printed_figure_from_its_own_corner():
 
 
 def test_deck_figures_need_every_name():
-    figures = records.printed_figures("tedge  =  2.0e-08 at= 1\ncharge_fc = 1.1656e+01\nkick_mv = 44.6\n")
-    assert figures == {"charge_fc": 11.656, "kick_mv": 44.6}
-    with pytest.raises(records.RecordError, match="share_needed"):
-        records.need(figures, ["charge_fc", "share_needed"], "run.log")
+    figures = records.printed_figures("tedge  =  2.0e-08 at= 1\ncharge_p_fc = 1.1656e+01\nkick_mv = 44.6\n")
+    assert figures == {"charge_p_fc": 11.656, "kick_mv": 44.6}
+    with pytest.raises(records.RecordError, match="charge_n_fc"):
+        records.need(figures, ["charge_p_fc", "charge_n_fc"], "run.log")
     with pytest.raises(records.RecordError):
         records.printed_figures("Error: no such vector\n")
 
@@ -171,3 +171,35 @@ def test_verdict_names_each_missed_row():
     assert "does not fit" in records.verdict(variant)
     variant["offset_sigma"] = row(8.1, False)
     assert "Rows missed besides kickback: offset_sigma." in records.verdict(variant)
+
+
+# Least energy of a compensation
+@pytest.mark.parametrize("kick, share", [(9.99, 0.0), (10.0, 0.0), (10.01, 1 - 10 / 10.01), (40.0, 0.75)])
+def test_share_starts_just_past_the_limit(kick, share):
+    found, energy = records.least_energy(kick, [11.6, 11.2], 1.2, 10.0)
+    assert found == pytest.approx(share)
+    assert energy == pytest.approx(share * (11.6 + 11.2) * 1.2)
+
+
+@pytest.mark.parametrize("kick, charges", [
+    (float("nan"), [11.6, 11.2]),
+    (0.0, [11.6, 11.2]),
+    (40.0, [11.6, -11.2]),
+    (40.0, [11.6, float("inf")]),
+])
+def test_garbled_charge_or_kick_fails(kick, charges):
+    with pytest.raises(records.RecordError):
+        records.least_energy(kick, charges, 1.2, 10.0)
+
+
+def test_kick_limit_from_the_limits_file(tmp_path, monkeypatch):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "kickback"\nmax = 10\n')
+    monkeypatch.setattr(records, "LIMITS", path)
+    assert records.kick_limit() == 10
+    path.write_text('[[spec]]\nname = "kickback"\nmin = 0\n')
+    with pytest.raises(records.RecordError, match="no kickback row"):
+        records.kick_limit()
+    monkeypatch.setattr(records, "LIMITS", tmp_path / "absent.toml")
+    with pytest.raises(records.RecordError, match="missing"):
+        records.kick_limit()

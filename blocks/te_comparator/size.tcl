@@ -4,8 +4,9 @@
 # Each variable takes every value of its list and the grid is their product. Variables left out
 # keep the start point's value.
 set sweep {
-    M4_w {0.8 1.0}
-    M12_w {0.3 0.4}
+    M4_w {0.6 0.8}
+    M4_l {0.13 0.18}
+    MD3_w {0.7 1.0}
 }
 
 # Matched devices copy their leader: a device name copies w, l and nf, a variable name only itself
@@ -26,7 +27,7 @@ set require {
 # Library and command line
 set size_dir [file dirname [file normalize [info script]]]
 source [file join [file dirname $size_dir] netlist.tcl]
-foreach part {run rows probe main} {
+foreach part {run rows probe split main} {
     source [file join $size_dir size_$part.tcl]
 }
 

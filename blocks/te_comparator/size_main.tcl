@@ -3,6 +3,7 @@
 namespace eval size {
     variable usage {usage: tclsh blocks/te_comparator/size.tcl --out SIZES --report REPORT [options]
        tclsh blocks/te_comparator/size.tcl probe [--start SIZES] [--work DIR] [--corner C] [--vcm V]
+       tclsh blocks/te_comparator/size.tcl energy [--start SIZES] [--work DIR] [--deck transient=FILE]
 
   --out FILE            sizes file of the chosen point (the committed sizes.tcl only when named)
   --report FILE         Markdown margin report
@@ -18,6 +19,9 @@ namespace eval size {
   --probe-corner C      corner of the probe and operating points (tt_1v20_27)
   --probe-vcm V         input common mode of the probe (midpoint of 0.7 V and VDD - 0.1 V)
   --no-probe            leave out the probe and the expressions
+  --no-split            leave out the offset by device group
+  --no-branches         leave out the energy by VDD branch
+  --no-faults           leave out the faults planted on the chosen point
   --keep-going          record a failed run against its candidate instead of stopping
   --ngspice COMMAND     simulator (ngspice)}
 }
@@ -32,7 +36,7 @@ proc size::options {arguments defaults} {
             error "unknown option $key\n$usage"
         }
         switch -- $key {
-            --no-probe - --keep-going {
+            --no-probe - --no-split - --no-branches - --no-faults - --keep-going {
                 dict set options [string range $key 2 end] 1
             }
             --deck {
@@ -260,10 +264,13 @@ proc size::main {arguments} {
     if {[lindex $arguments 0] eq "probe"} {
         return [main_probe [lrange $arguments 1 end]]
     }
+    if {[lindex $arguments 0] eq "energy"} {
+        return [main_energy [lrange $arguments 1 end]]
+    }
     set options [options $arguments [dict create out "" report "" \
         start [file join $root blocks $cell sizes.tcl] sweep "" work [file join $root build sizing] \
         jobs 2 benches [lsort -unique [lmap {name row} $rows {row_bench $row}]] corners "" decks {} \
-        samples 30 final-samples 200 probe-corner tt_1v20_27 probe-vcm "" no-probe 0 keep-going 0 \
+        samples 30 final-samples 200 probe-corner tt_1v20_27 probe-vcm "" no-probe 0 no-split 0 no-branches 0 no-faults 0 keep-going 0 \
         ngspice ngspice]]
     foreach name {out report} {
         if {[dict get $options $name] eq ""} {
@@ -332,6 +339,7 @@ proc size::main {arguments} {
                 [dict create $chosen $final_folder] [dict create $chosen [dict get $netlists $chosen]] \
                 [dict replace $options keep-going 0] $final_runs $final_needs]
             set results [dict get $judged $chosen results]
+            dict set judged $chosen sweep_results $results
             set final_results [judge $statistic_rows [dict get $final $chosen records] \
                 [dict get $options benches] [dict get $options corners]]
             dict for {name result} $final_results {
@@ -359,8 +367,29 @@ proc size::main {arguments} {
         }
     }
 
-    write_sizes [dict get $candidates $chosen] [dict get $options out]
-    set lines [report $options $candidates $folders $simulated $judged $chosen $probe $probe_error]
+    # Offset by device group, energy by branch and faults of the chosen point
+    set chosen_sizes [dict get $candidates $chosen]
+    set chosen_netlist [dict get $netlists $chosen]
+    set chosen_folder [dict get $folders $chosen]
+    set split ""
+    if {![dict get $options no-split]} {
+        set split [offset_split $chosen_sizes $chosen_netlist [file join $chosen_folder split] $options]
+    }
+    set energy ""
+    variable branch_corner
+    if {![dict get $options no-branches] && "transient" in [dict get $options benches]
+        && ([dict get $options corners] eq "" || $branch_corner in [dict get $options corners])} {
+        set energy [energy_branches $chosen_netlist [file join $chosen_folder branches] $options]
+    }
+    set fault_results [dict create]
+    if {![dict get $options no-faults]} {
+        set fault_results [fault_runs $chosen_sizes [file join $chosen_folder faults] $options]
+    }
+    set extras [dict create start $start split $split energy $energy faults $fault_results \
+        final_records [expr {[info exists final] ? [dict get $final $chosen records] : {}}]]
+
+    write_sizes $chosen_sizes [dict get $options out]
+    set lines [report $options $candidates $folders $simulated $judged $chosen $probe $probe_error $extras]
     set channel [open [dict get $options report] w]
     puts $channel [join $lines \n]
     close $channel
@@ -395,6 +424,27 @@ proc size::main_probe {arguments} {
     puts [join [expression_table $probe] \n]
     foreach {name value} [probe_figures $probe] {
         puts [format "%s = %.6g" $name $value]
+    }
+}
+
+proc size::main_energy {arguments} {
+    variable root
+    variable cell
+    variable ngspice
+    set options [options $arguments [dict create start [file join $root blocks $cell sizes.tcl] \
+        work [file join $root build sizing energy] decks {} ngspice ngspice]]
+    set ngspice [dict get $options ngspice]
+    set sizes [read_sizes [dict get $options start]]
+    set folder [file normalize [dict get $options work]]
+    file delete -force $folder
+    set netlist [netlist $sizes $folder]
+    set energy [energy_branches $netlist [file join $folder branches] $options]
+    dict for {vcm entries} [dict get $energy table] {
+        dict for {branch phases} $entries {
+            dict for {phase value} $phases {
+                puts [format "energy %s %s %s = %.6g" $vcm $branch $phase $value]
+            }
+        }
     }
 }
 
@@ -451,7 +501,7 @@ proc size::expression_table {probe} {
             [{*}$ratio [dict get $f gm_eff_8_us] [dict get $f gm_saturation_us]]]]
 }
 
-proc size::report {options candidates folders simulated judged chosen probe probe_error} {
+proc size::report {options candidates folders simulated judged chosen probe probe_error {extras {}}} {
     variable rows
     variable devices
     set judgement [dict get $judged $chosen]
@@ -482,6 +532,36 @@ proc size::report {options candidates folders simulated judged chosen probe prob
         "Each row gives the worst figure over its corners and every Vcm the bench sweeps, and the crossing that gave it." ""
     lappend lines {*}[margin_table $rows $results] ""
 
+    set records [dict get $simulated $chosen records]
+    lappend lines "## Crossings" "" \
+        "The worst figure of each row at each of its corners, and at each common mode the bench sweeps,\
+        from the sweep's runs of the chosen point." ""
+    lappend lines {*}[crossing_table $rows $records [dict get $options benches] [dict get $options corners]] ""
+    set final_records [expr {[dict exists $extras final_records] ? [dict get $extras final_records] : {}}]
+    if {[llength $final_records]} {
+        set statistic_rows [dict filter $rows script {name row} {expr {[dict get $row kind] in {sigma 3sigma}}}]
+        lappend lines "The offset rows of the chosen point over [dict get $options final-samples] samples:" ""
+        lappend lines {*}[crossing_table $statistic_rows $final_records [dict get $options benches] \
+            [dict get $options corners]] ""
+    }
+
+    if {[dict exists $extras split] && [dict get $extras split] ne ""} {
+        set split [dict get $extras split]
+        set row [restrict_row [dict get $rows [dict get $split row]] [dict get $options corners]]
+        lappend lines {*}[split_report $split [worst_by_corner $row $records]]
+    }
+    if {[dict exists $extras energy] && [dict get $extras energy] ne ""} {
+        set hand ""
+        if {$probe ne "" && [dict get $probe corner] eq [dict get $extras energy corner]} {
+            set hand [list [expr {[dict get [probe_figures $probe] cout_ff] * 1e-15}] \
+                [dict get [corner [dict get $probe corner]] vdd]]
+        }
+        lappend lines {*}[branch_report [dict get $extras energy] $hand]
+    }
+    if {[dict exists $extras faults]} {
+        lappend lines {*}[fault_report [dict get $extras faults]]
+    }
+
     lappend lines "## Sizes" "" "| Device | W per finger (um) | L (um) | Fingers |" "|---|---|---|---|"
     set sizes [dict get $candidates $chosen]
     foreach device $devices {
@@ -490,16 +570,30 @@ proc size::report {options candidates folders simulated judged chosen probe prob
     lappend lines ""
 
     if {[dict size $candidates] > 1 || [dict size $judged] < [dict size $candidates]} {
-        lappend lines "## Candidates" "" "| Candidate | Smallest margin to target, relative | Meets every target | Failed runs |" "|---|---|---|---|"
+        set names [dict keys [dict filter $results script {name result} {
+            expr {[dict get $result status] ne "not run"}
+        }]]
+        lappend lines "## Candidates" "" \
+            "Each candidate's changes from the start point and the worst figure of each row over the\
+            sweep's samples." "" \
+            "| Candidate | Changes | [join $names { | }] | Smallest margin to target, relative | Meets every target | Failed runs |" \
+            "|---|---|[string repeat ---| [llength $names]]---|---|---|"
+        set start [dict get $extras start]
         dict for {index sizes} $candidates {
             set failures [dict get $simulated $index failures]
+            set changes [join [lmap name [variables] {
+                expr {[dict get $sizes $name] == [dict get $start $name] ? [continue]
+                    : "$name [dict get $sizes $name]"}
+            }] ", "]
             if {[dict exists $judged $index]} {
                 set score [dict get $judged $index score]
-                lappend lines [format "| %s | %s | %s | %s |" [relative [dict get $folders $index]] \
-                    [expr {$score eq "" ? "" : [format %.3g $score]}] \
+                set key [expr {[dict exists $judged $index sweep_results] ? "sweep_results" : "results"}]
+                set figures [lmap name $names {number_text [dict get $judged $index $key $name worst]}]
+                lappend lines [format "| %s | %s | %s | %s | %s | %s |" [relative [dict get $folders $index]] \
+                    $changes [join $figures { | }] [expr {$score eq "" ? "" : [format %.3g $score]}] \
                     [expr {[dict get $judged $index qualifies] ? "yes" : "no"}] [llength $failures]]
             } else {
-                lappend lines "| [relative [dict get $folders $index]] | | no | [llength $failures] |"
+                lappend lines "| [relative [dict get $folders $index]] | $changes | [string repeat { |} [llength $names]] | no | [llength $failures] |"
             }
         }
         lappend lines ""

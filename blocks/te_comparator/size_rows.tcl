@@ -6,16 +6,19 @@ namespace eval size {
     # Each row: figure, kind (max, min, sigma, 3sigma), limit ("" where the specification has
     # none), the study's target, corners, unit, and whether it decides a candidate.
     # Energy has a 150 fJ limit after layout, so the schematic aims at 140 fJ.
+    # Delay and sign are also judged at the cold corners of the CLK1 window, where a late CLK1
+    # would leave no B difference to decide on. b_diff is printed beside the window: it is small
+    # when CLK1 comes early, before B has moved, which is not a failure, so it decides nothing.
     variable rows {
         delay {figure transient.delay_ps kind max limit 350 target 315 unit ps binding 1
-            corners {ss_1v08_m40 ss_1v08_125}}
+            corners {ss_1v08_m40 ss_1v08_125 fs_1v08_m40 tt_1v08_m40 sf_1v08_m40 fs_1v32_m40 ff_1v32_m40}}
         energy {figure transient.energy_fj kind max limit 150 target 140 unit fJ binding 1
             corners {tt_1v20_27}}
         sign {figure transient.sign_ratio kind min limit 0.5 target 0.6 unit "" binding 1
-            corners {ss_1v08_125 ss_1v08_m40 tt_1v20_27}}
+            corners {ss_1v08_125 ss_1v08_m40 tt_1v20_27 fs_1v08_m40 tt_1v08_m40 sf_1v08_m40 fs_1v32_m40 ff_1v32_m40}}
         t_window {figure transient.t_window_ps kind min limit 0 strict 1 target 20 unit ps binding 1
             corners {fs_1v08_m40 tt_1v08_m40 sf_1v08_m40 fs_1v32_m40 ss_1v08_m40 ff_1v32_m40}}
-        b_diff {figure transient.b_diff_mv kind min limit "" target 10 unit mV binding 1
+        b_diff {figure transient.b_diff_mv kind min limit "" target "" unit mV binding 0
             corners {fs_1v08_m40 tt_1v08_m40 sf_1v08_m40 fs_1v32_m40 ss_1v08_m40 ff_1v32_m40}}
         offset_sigma {figure offset.offset_mv kind sigma limit 8 target 7 unit mV binding 1
             corners {tt_1v20_27 fs_1v08_m40 ff_1v32_m40 ss_1v08_125}}
@@ -167,7 +170,9 @@ proc size::judge_row {row records} {
         set margin [dict get $result margin_$bound]
         dict set meets $bound [expr {$margin eq "" || $margin > 0 || ($margin == 0 && !($strict && $bound eq "limit"))}]
     }
-    if {![dict get $meets limit]} {
+    if {[row_field $row limit] eq "" && [row_field $row target] eq ""} {
+        set status "reported"
+    } elseif {![dict get $meets limit]} {
         set status "misses limit"
     } elseif {![dict get $meets target]} {
         set status "misses target"
@@ -293,7 +298,7 @@ proc size::margin_table {rows results} {
             set run [string range $run [string length $root/] end]
         }
         set status [dict get $result status]
-        if {![dict get $row binding]} {
+        if {![dict get $row binding] && $status ne "reported"} {
             append status " (reported only)"
         }
         lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" $name $figure \

@@ -11,6 +11,9 @@ namespace eval size {
     variable verbose 1
     variable status 0
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    # Measurements a bench may lose without failing: a B node that stays above 0.4 V until CLK
+    # falls, as under a weak tail, where the transient bench takes the CLK fall instead
+    variable may_fail {tbp tbn}
 }
 
 proc size::variables {} {
@@ -319,7 +322,13 @@ proc size::parse_log {folder} {
     set analysis 0
     set table 0
     set counts [dict create]
+    variable may_fail
     foreach line $lines {
+        if {([regexp {^\s*Error: measure\s+(\S+)\s.*out of interval} $line -> measure]
+            || [regexp {^\s*meas\s+tran\s+(\S+)\s.*\mfailed!\s*$} $line -> measure])
+            && $measure in $may_fail} {
+            continue
+        }
         if {[regexp {^\s*(\**\s*error\M|.*\mError:|.*\mfailed!\s*$|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*\mfatal\M)} $line]} {
             error "run $folder: ngspice reported an error: [string trim $line]"
         }

@@ -12,11 +12,11 @@ namespace eval te_comparator {
     variable M3_w 1.5
     variable M3_l 0.13
     variable M3_nf 1
-    variable M4_w 0.8
-    variable M4_l 0.13
+    variable M4_w 0.6
+    variable M4_l 0.18
     variable M4_nf 1
-    variable M5_w 0.8
-    variable M5_l 0.13
+    variable M5_w 0.6
+    variable M5_l 0.18
     variable M5_nf 1
     variable M6_w 1.7
     variable M6_l 0.13
@@ -48,7 +48,7 @@ namespace eval te_comparator {
     variable MD2_w 0.5
     variable MD2_l 0.13
     variable MD2_nf 1
-    variable MD3_w 1.0
+    variable MD3_w 0.7
     variable MD3_l 0.13
     variable MD3_nf 2
 }

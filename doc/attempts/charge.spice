@@ -48,11 +48,12 @@ Bsplit SPLIT 0 V=abs(V(OUTP)-V(OUTN))
 set num_threads=1
 tran 2p 36n
 let half = v(vdd)[length(v(vdd))-1]/2
-let supply = 2*half
 
-* largest draw over the eight cycles, either pin
-let charge_fc = 0
-let worst_cycle = 0
+* largest draw over the eight cycles, each pin
+let charge_p_fc = 0
+let charge_n_fc = 0
+let cycle_p = 0
+let cycle_n = 0
 let k = 1
 while k <= 8
   meas tran tedge when v(clk)=$&half rise=$&k
@@ -62,14 +63,19 @@ while k <= 8
   meas tran basen find v(qinn) at=$&tbase
   meas tran topp max v(qinp) from=$&tedge to=$&tend
   meas tran topn max v(qinn) from=$&tedge to=$&tend
-  let drawn = max(topp - basep, topn - basen)*1e3
-  if drawn > charge_fc
-    let charge_fc = drawn
-    let worst_cycle = k
+  let drawn_p = (topp - basep)*1e3
+  let drawn_n = (topn - basen)*1e3
+  if drawn_p > charge_p_fc
+    let charge_p_fc = drawn_p
+    let cycle_p = k
+  end
+  if drawn_n > charge_n_fc
+    let charge_n_fc = drawn_n
+    let cycle_n = k
   end
   let k = k + 1
 end
-print charge_fc worst_cycle
+print charge_p_fc cycle_p charge_n_fc cycle_n
 
 * draw in the first evaluation, pin P, against the rising CLK edge
 meas tran tedge when v(clk)=$&half rise=1
@@ -135,15 +141,7 @@ let level = 0.999*first_high
 meas tran thigh when v(kickp)=$&level fall=1 td=$&tdrop
 let kick_low_ps = (tlow - tedge)*1e12
 let kick_high_ps = (thigh - tdrop)*1e12
-print kick_low_mv kick_low_ps kick_high_mv kick_high_ps
-
-* least energy that cancels enough of the charge on both pins
 let kick_mv = max(kick_low_mv, kick_high_mv)
-let share_needed = 1 - 10/kick_mv
-if share_needed < 0
-  let share_needed = 0
-end
-let energy_min_fj = 2*share_needed*charge_fc*supply
-print kick_mv share_needed energy_min_fj
+print kick_low_mv kick_low_ps kick_high_mv kick_high_ps kick_mv
 .endc
 .end

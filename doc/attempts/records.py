@@ -2,6 +2,7 @@
 """Write the figures of the kickback analysis and attempt records from the runs under build/variants."""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -162,7 +163,9 @@ def verdict(variant):
 
 
 def run_note(name):
-    return (f"Made by `doc/attempts/run_attempt.sh` on {sizes_note()}. Each bench ran as "
+    own = ROOT / "blocks/te_comparator/variants" / f"{name}.sizes.tcl"
+    sizes = sizes_note() + (f" with {own.name} read after it for {name}" if own.is_file() else "")
+    return (f"Made by `doc/attempts/run_attempt.sh` on {sizes}. Each bench ran as "
             f"`signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and {name}, "
             "at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. "
             "Logs are in build/variants/NAME/BENCH.log.")
@@ -176,16 +179,35 @@ def write_record(name, base):
 
 
 ANALYSIS_NAMES = [
-    "charge_fc", "worst_cycle", "first_fc", "draw_t10_ps", "draw_t50_ps", "draw_t90_ps", "clk1_ps",
-    "decision_ps", "drawn_by_decision", "returned_fc", "return_t10_ps", "return_t50_ps", "return_t90_ps",
-    "kick_low_mv", "kick_low_ps", "kick_high_mv", "kick_high_ps", "kick_mv", "share_needed",
-    "energy_min_fj", "bp_reset", "x_reset", "bp_end", "x_end", "gate_level",
+    "charge_p_fc", "cycle_p", "charge_n_fc", "cycle_n", "first_fc", "draw_t10_ps", "draw_t50_ps",
+    "draw_t90_ps", "clk1_ps", "decision_ps", "drawn_by_decision", "returned_fc", "return_t10_ps", "return_t50_ps", "return_t90_ps",
+    "kick_low_mv", "kick_low_ps", "kick_high_mv", "kick_high_ps", "kick_mv",
+    "bp_reset", "x_reset", "bp_end", "x_end", "gate_level",
 ]
 
 
 def corners():
     limits = tomllib.loads(read(LIMITS))
     return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def kick_limit():
+    limits = tomllib.loads(read(LIMITS))
+    for spec in limits.get("spec", []):
+        if spec.get("name") == "kickback" and "max" in spec:
+            return float(spec["max"])
+    raise RecordError(f"{LIMITS}: no kickback row with a max")
+
+
+def least_energy(kick_mv, charges_fc, vdd, limit_mv):
+    """Share f of the charge to cancel for the kick limit, and f (Q_INP + Q_INN) VDD in fJ.
+
+    The kick left over is taken to scale with the charge left uncancelled."""
+    for value in [kick_mv, vdd, limit_mv, *charges_fc]:
+        if not math.isfinite(value) or value <= 0:
+            raise RecordError(f"kick {kick_mv} mV, charges {charges_fc} fC, VDD {vdd} V: need positive figures")
+    share = max(0.0, 1 - limit_mv / kick_mv)
+    return share, share * sum(charges_fc) * vdd
 
 
 def pair_line(netlist):
@@ -230,6 +252,7 @@ print static_fc
 
 def analysis_table():
     every = corners()
+    limit = kick_limit()
     lines = ["| Figure | " + " | ".join(ANALYSIS_CORNERS) + " |", "|---|" + "---|" * len(ANALYSIS_CORNERS)]
     columns = []
     for corner in ANALYSIS_CORNERS:
@@ -240,20 +263,23 @@ def analysis_table():
                                              every[corner], figures, RUNS / "base/static" / corner)
         figures["vdd"] = vdd
         figures["vcm"] = vdd - 0.1
+        figures["share_needed"], figures["energy_min_fj"] = least_energy(
+            figures["kick_mv"], [figures["charge_p_fc"], figures["charge_n_fc"]], vdd, limit)
         columns.append(figures)
     rows = [
         ("VDD, Vcm (V)", lambda f: f"{f['vdd']:.2f}, {f['vcm']:.2f}"),
-        ("charge drawn per comparison, worst pin and cycle (fC)", lambda f: f"{f['charge_fc']:.2f} (cycle {f['worst_cycle']:.0f})"),
-        ("pair gate charge, quasi-static from the same terminal voltages (fC)", lambda f: f"{f['static_fc']:.2f}"),
-        ("charge returned in the following reset (fC)", lambda f: f"{f['returned_fc']:.2f}"),
+        ("charge drawn by INP per comparison, largest cycle (fC)", lambda f: f"{f['charge_p_fc']:.2f} (cycle {f['cycle_p']:.0f})"),
+        ("charge drawn by INN per comparison, largest cycle (fC)", lambda f: f"{f['charge_n_fc']:.2f} (cycle {f['cycle_n']:.0f})"),
+        ("quasi-static gate charge of M8 from the same terminal voltages (fC)", lambda f: f"{f['static_fc']:.2f}"),
+        ("charge returned by INP in the following reset (fC)", lambda f: f"{f['returned_fc']:.2f}"),
         ("draw 10 %, 50 %, 90 % after CLK rises (ps)", lambda f: f"{f['draw_t10_ps']:.0f}, {f['draw_t50_ps']:.0f}, {f['draw_t90_ps']:.0f}"),
         ("CLK1 and decision after CLK rises (ps)", lambda f: f"{f['clk1_ps']:.0f}, {f['decision_ps']:.0f}"),
         ("share of the draw done at the decision", lambda f: f"{f['drawn_by_decision']:.2f}"),
         ("return 10 %, 50 %, 90 % after CLK falls (ps)", lambda f: f"{f['return_t10_ps']:.0f}, {f['return_t50_ps']:.0f}, {f['return_t90_ps']:.0f}"),
         ("pin low, peak (mV) and its time after CLK rises (ps)", lambda f: f"{f['kick_low_mv']:.1f} at {f['kick_low_ps']:.0f}"),
         ("pin high, peak (mV) and its time after CLK falls (ps)", lambda f: f"{f['kick_high_mv']:.1f} at {f['kick_high_ps']:.0f}"),
-        ("share f to cancel for 10 mV", lambda f: f"{f['share_needed']:.2f}"),
-        ("least energy from VDD, 2 f Q VDD (fJ)", lambda f: f"{f['energy_min_fj']:.1f}"),
+        (f"share f to cancel for {limit:g} mV at the larger peak", lambda f: f"{f['share_needed']:.2f}"),
+        ("least energy from VDD, f (Q_INP + Q_INN) VDD (fJ)", lambda f: f"{f['energy_min_fj']:.1f}"),
     ]
     for label, show in rows:
         lines.append(f"| {label} | " + " | ".join(show(figures) for figures in columns) + " |")

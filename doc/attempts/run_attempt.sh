@@ -3,7 +3,7 @@
 set -eu
 cd "$(dirname "$0")/../.."
 
-records=${*:-kickback_1 kickback_2}
+records=${*:-kickback_1 kickback_2 kickback_3}
 jobs=${JOBS:-3}
 limits=signoff/te_comparator.limits.toml
 

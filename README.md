@@ -35,7 +35,7 @@ calls `make test` and prints `signoff/pending`.
 Other targets: `make primitives` (one Magic process and folder per case under build/primitives/),
 `make blocks` (the comparator netlists from their schematics and sizes.tcl), `make benches` (every
 testbench in benches/ netlisted for each comparator), `make sizing` (the sizing study, by hand and
-outside CI, 28 minutes with SIZING_JOBS=7),
+outside CI, 51 minutes with SIZING_JOBS=6 on six cores),
 `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
 every built cell) and `make clean`.
 
@@ -112,7 +112,11 @@ doc/attempts/.
 Each testbench runs standalone in xschem or ngspice with the models of its MODELS block, and sign-off
 replaces those with the corner's. sizes.tcl is read by xschem through the project's xschemrc, so
 the schematic and the netlists always carry the sizes of the file. blocks/te_comparator/sizing.md
-is the margin report of the last sizing run.
+is the margin report of the last sizing run. Besides the margins it lists every row at each corner
+and common mode it was run at, the offset sigma of each device group with the other groups'
+mismatch off, the energy of each VDD branch, and the faults that change sizes.tcl planted on the
+chosen point. `tclsh blocks/te_comparator/size.tcl energy` prints the branch energies of the
+committed sizes alone, and `size.tcl probe` the latch expressions.
 
 ## Checks of our own
 

@@ -15,4 +15,5 @@ a little high. Step times are those printed by pytest and by signoff in the same
 | whole `.ci/run`, with the virtual environment | 10 min 9 s | 45 min |
 
 The pytest figure includes the ngspice runs of the bench, sizing-script and noise tests. The sizing
-study itself (`make sizing SIZING_JOBS=7`) runs by hand outside CI and took 28 minutes.
+study itself (`make sizing SIZING_JOBS=6`, pinned to the other six cores) runs by hand outside CI
+and took 51 minutes.

@@ -31,20 +31,20 @@ the record).
 ## Run and figures
 
 <!-- begin figures -->
-Made by `doc/attempts/run_attempt.sh` on sizes.tcl d4ba2886aa (as in commit 4fb5b07). Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_2, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
+Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (modified against commit fb4cf9b) with kickback_2.sizes.tcl read after it for kickback_2. Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_2, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
 
 | Row | Limit | Cell without compensation | kickback_2 |
 |---|---|---|---|
-| delay | at most 350 ps | 316.6 ps at ss_1v08_125, met | 305.1 ps at ss_1v08_125, met |
-| energy | at most 150 fJ | 145.9 fJ at tt_1v20_27, met | 166.6 fJ at tt_1v20_27, missed |
-| sign | at least 0.5 | 0.8479 at ss_1v08_125, met | 0.8679 at ss_1v08_125, met |
-| offset_sigma | at most 8 mV | 6.858 mV at tt_1v20_27, met | 8.614 mV at tt_1v20_27, missed |
-| offset_3sigma | at least -24, at most 24 mV | 21.32 mV at tt_1v20_27, met | 27.2 mV at tt_1v20_27, missed |
-| kickback | at most 10 mV | 60.27 mV at ff_1v32_m40, missed | 13.85 mV at ff_1v32_m40, missed |
-| leakage | at most 1 uA | 0.134 uA at ff_1v32_125, met | 0.138 uA at ff_1v32_125, met |
-| energy_clk_fj (printed) | none | 11.46 fJ | 14.49 fJ |
+| delay | at most 350 ps | 317.6 ps at ss_1v08_125, met | 310.8 ps at ss_1v08_125, met |
+| energy | at most 150 fJ | 141 fJ at tt_1v20_27, met | 161.5 fJ at tt_1v20_27, missed |
+| sign | at least 0.5 | 0.756 at ss_1v08_125, met | 0.7739 at ss_1v08_125, met |
+| offset_sigma | at most 8 mV | 6.628 mV at tt_1v20_27, met | 8.332 mV at tt_1v20_27, missed |
+| offset_3sigma | at least -24, at most 24 mV | 20.68 mV at tt_1v20_27, met | 26.42 mV at tt_1v20_27, missed |
+| kickback | at most 10 mV | 60.3 mV at ff_1v32_m40, missed | 13.84 mV at ff_1v32_m40, missed |
+| leakage | at most 1 uA | 0.1267 uA at ff_1v32_125, met | 0.1307 uA at ff_1v32_125, met |
+| energy_clk_fj (printed) | none | 11.47 fJ | 14.48 fJ |
 
-Energy is 166.6 fJ against the 140 fJ held on the schematic, so the attempt does not fit the energy rule. Rows missed besides kickback: energy, offset_sigma, offset_3sigma. The CLK pin draws 14.49 fJ a cycle at tt (printed beside the energy row, not judged).
+Energy is 161.5 fJ against the 140 fJ held on the schematic, so the attempt does not fit the energy rule. Rows missed besides kickback: energy, offset_sigma, offset_3sigma. The CLK pin draws 14.48 fJ a cycle at tt (printed beside the energy row, not judged).
 <!-- end figures -->
 
 ## Outcome

@@ -24,3 +24,4 @@ result as the base.
 |---|---|
 | kickback_1 | doc/attempts/kickback_1.md |
 | kickback_2 | doc/attempts/kickback_2.md |
+| kickback_3 | doc/attempts/kickback_3.md |
