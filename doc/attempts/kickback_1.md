@@ -42,7 +42,7 @@ the replicas partly on at the top of the Vcm range.
 ## Run and figures
 
 <!-- begin figures -->
-Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (modified against commit fb4cf9b). Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_1, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
+Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (as in commit 74af682). Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_1, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
 
 | Row | Limit | Cell without compensation | kickback_1 |
 |---|---|---|---|

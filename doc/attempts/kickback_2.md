@@ -31,7 +31,7 @@ the record).
 ## Run and figures
 
 <!-- begin figures -->
-Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (modified against commit fb4cf9b) with kickback_2.sizes.tcl read after it for kickback_2. Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_2, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
+Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (as in commit 74af682) with kickback_2.sizes.tcl read after it for kickback_2. Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_2, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
 
 | Row | Limit | Cell without compensation | kickback_2 |
 |---|---|---|---|

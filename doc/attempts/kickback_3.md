@@ -76,7 +76,7 @@ fJ by the bound in kickback_analysis.md, more than the 140 fJ held on the schema
 ## Run and figures
 
 <!-- begin figures -->
-Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (modified against commit fb4cf9b) with kickback_3.sizes.tcl read after it for kickback_3. Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_3, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
+Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (as in commit 74af682) with kickback_3.sizes.tcl read after it for kickback_3. Each bench ran as `signoff sim build/variants/NAME/NAME.toml BENCH --schematic` for NAME = base and kickback_3, at the six corners of the short run, offset at tt_1v20_27 with `--samples 30`. Logs are in build/variants/NAME/BENCH.log.
 
 | Row | Limit | Cell without compensation | kickback_3 |
 |---|---|---|---|

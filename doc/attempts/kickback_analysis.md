@@ -21,7 +21,7 @@ charge is integrated. The two methods agree within a few percent in the table, s
 pair's gate charge and little else.
 
 <!-- begin figures -->
-Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (modified against commit fb4cf9b): `signoff sim build/variants/base/base.toml charge --schematic --corner CORNER` runs doc/attempts/charge.spice on the cell as built, and the static charge is a plain ngspice run in build/variants/base/static/CORNER.
+Made by `doc/attempts/run_attempt.sh` on sizes.tcl f025a7c2bc (as in commit 74af682): `signoff sim build/variants/base/base.toml charge --schematic --corner CORNER` runs doc/attempts/charge.spice on the cell as built, and the static charge is a plain ngspice run in build/variants/base/static/CORNER.
 
 | Figure | tt_1v20_27 | ff_1v32_m40 |
 |---|---|---|
