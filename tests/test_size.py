@@ -476,6 +476,34 @@ def test_branch_netlist_moves_vdd_terminals_but_not_bulks():
     assert out.strip().endswith("FOUND=latch M0 clk1 MD3 compensation {}")
 
 
+def test_branch_ammeters_only_in_the_cell():
+    other = ".subckt other A VDD\nXM0 A A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1\n.ends\n"
+    out = tcl(f"puts [lindex [size::branch_netlist {tcl_text(other + CELL)} {{latch {{M0}}}}] 0]")
+    assert out.count("Vbranch_latch VDD vdd_latch 0") == 1
+    assert "XM0 A A VDD VDD" in out and "XM0 OUTP DN vdd_latch VDD" in out
+
+
+def energy_check(total, bench, vcm="0.7"):
+    energy = (f"[dict create corner tt_1v20_27 table [dict create 0.7 "
+              f"[dict create total [dict create evaluation {total / 2} reset {total / 2}]]]]")
+    records = f"[list {record('tt_1v20_27', bench, vcm=vcm, name='energy_fj')}]"
+    return f"size::check_branch_total {energy} {records}"
+
+
+@pytest.mark.parametrize("total", [140 * 0.989, 140 * 1.011])
+def test_branch_total_just_past_the_bench_fails(total):
+    assert "differs from energy_fj" in tcl_error(energy_check(total, 140))
+
+
+@pytest.mark.parametrize("total", [140 * 0.991, 140 * 1.009])
+def test_branch_total_within_the_bench_passes(total):
+    tcl(energy_check(total, 140))
+
+
+def test_branch_total_without_bench_figure_fails():
+    assert "no transient.energy_fj" in tcl_error(energy_check(140, 140, vcm="1.1"))
+
+
 def test_branch_device_without_vdd_fails():
     assert "XM8" in tcl_error(f"size::branch_netlist {tcl_text(CELL)} {{pair {{M8}}}}")
 

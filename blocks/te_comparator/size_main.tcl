@@ -380,6 +380,7 @@ proc size::main {arguments} {
     if {![dict get $options no-branches] && "transient" in [dict get $options benches]
         && ([dict get $options corners] eq "" || $branch_corner in [dict get $options corners])} {
         set energy [energy_branches $chosen_netlist [file join $chosen_folder branches] $options]
+        check_branch_total $energy [dict get $simulated $chosen records]
     }
     set fault_results [dict create]
     if {![dict get $options no-faults]} {
@@ -548,7 +549,8 @@ proc size::report {options candidates folders simulated judged chosen probe prob
     if {[dict exists $extras split] && [dict get $extras split] ne ""} {
         set split [dict get $extras split]
         set row [restrict_row [dict get $rows [dict get $split row]] [dict get $options corners]]
-        lappend lines {*}[split_report $split [worst_by_corner $row $records]]
+        set full [dict map {corner result} [judge_by_corner $row $records] {dict get $result worst}]
+        lappend lines {*}[split_report $split $full]
     }
     if {[dict exists $extras energy] && [dict get $extras energy] ne ""} {
         set hand ""

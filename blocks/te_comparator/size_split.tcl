@@ -123,8 +123,12 @@ proc size::branch_netlist {text branches} {
 
     set lines {}
     set moved [dict create]
+    set inside 0
     foreach line [split $text \n] {
-        if {[regexp {^X(\S+)\s} $line -> name] && [dict exists $owner $name]} {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\M" $line]} {
+            set inside 1
+        }
+        if {$inside && [regexp {^X(\S+)\s} $line -> name] && [dict exists $owner $name]} {
             set words [split [regsub -all {\s+} [string trim $line] " "] " "]
             set net vdd_[dict get $owner $name]
             set count 0
@@ -140,12 +144,13 @@ proc size::branch_netlist {text branches} {
             dict set moved $name 1
             set line [join $words " "]
         }
-        if {[regexp -nocase {^\.ends\M} $line]} {
+        if {$inside && [regexp -nocase {^\.ends\M} $line]} {
             dict for {branch devices} $found {
                 if {[llength $devices]} {
                     lappend lines "Vbranch_$branch VDD vdd_$branch 0"
                 }
             }
+            set inside 0
         }
         lappend lines $line
     }
@@ -187,7 +192,8 @@ proc size::offset_split {sizes netlist folder options} {
     set simulated [simulate $candidates $folders $netlists [dict replace $options keep-going 0] $runs $needs]
 
     set row [restrict_row [dict get $rows $row_name] [dict get $options corners]]
-    set split [dict create row $row_name corners [dict get $row corners] groups [dict create]]
+    set split [dict create row $row_name bench [row_bench $row] corners [dict get $row corners] \
+        groups [dict create]]
     dict for {group devices} $members {
         set by_corner [dict create]
         foreach corner [dict get $row corners] {
@@ -239,13 +245,8 @@ proc size::split_report {split full} {
     }
     set first [dict get [lindex [dict values [dict get $split groups]] 0] corners [lindex $corners 0]]
     lappend lines "" "Samples per group and corner: [dict get $first samples]. Runs:\
-        [relative [file dirname [file dirname [file dirname [dict get $first run]]]]]/GROUP/[row_bench_of_split $split]/CORNER." ""
+        [relative [file dirname [file dirname [file dirname [dict get $first run]]]]]/GROUP/[dict get $split bench]/CORNER." ""
     return $lines
-}
-
-proc size::row_bench_of_split {split} {
-    variable rows
-    return [row_bench [dict get $rows [dict get $split row]]]
 }
 
 # Energy by VDD branch
@@ -362,7 +363,6 @@ proc size::branch_summary {energy} {
 }
 
 proc size::branch_report {energy hand} {
-    variable branches
     if {$energy eq ""} {
         return {}
     }
@@ -459,14 +459,8 @@ proc size::fault_runs {sizes folder options} {
             [dict replace $options keep-going 0] $runs $needs]
         set row [restrict_row [dict get $rows $row_name] [dict get $options corners]]
         set records [dict get $simulated $fault records]
-        set by_corner [dict create]
-        foreach corner [dict get $row corners] {
-            set single $row
-            dict set single corners [list $corner]
-            dict set by_corner $corner [judge_row $single $records]
-        }
         dict set results $fault [dict create row $row_name patch [dict get $faults $fault patch] \
-            result [judge_row $row $records] corners $by_corner]
+            result [judge_row $row $records] corners [judge_by_corner $row $records]]
     }
     return $results
 }
@@ -504,6 +498,15 @@ proc size::fault_report {fault_results} {
 
 # Crossings: the worst figure of each row at each corner and common mode
 
+proc size::judge_by_corner {row records} {
+    set results [dict create]
+    foreach corner [dict get $row corners] {
+        dict set row corners [list $corner]
+        dict set results $corner [judge_row $row $records]
+    }
+    return $results
+}
+
 proc size::crossing_table {rows records benches corners} {
     set lines [list "| Row | Corner | Figure by Vcm | Worst | Run |" "|---|---|---|---|---|"]
     dict for {name row} $rows {
@@ -511,42 +514,44 @@ proc size::crossing_table {rows records benches corners} {
         if {[row_bench $row] ni $benches} {
             continue
         }
-        set kind [dict get $row kind]
-        foreach corner [dict get $row corners] {
-            set single $row
-            dict set single corners [list $corner]
-            set result [judge_row $single $records]
-            set by_vcm ""
-            if {$kind in {max min}} {
-                set worst_at [dict create]
-                foreach record $records {
-                    if {[dict get $record bench] ne [row_bench $row] || [dict get $record name] ne [row_name $row]
-                        || [dict get $record corner] ne $corner} {
-                        continue
-                    }
-                    set vcm [dict get $record vcm]
-                    set value [dict get $record value]
-                    if {![dict exists $worst_at $vcm] || ($kind eq "max" && $value > [dict get $worst_at $vcm])
-                        || ($kind eq "min" && $value < [dict get $worst_at $vcm])} {
-                        dict set worst_at $vcm $value
-                    }
+        dict for {corner result} [judge_by_corner $row $records] {
+            set by_vcm {}
+            if {[dict get $row kind] in {max min}} {
+                set mine [lmap record $records {
+                    expr {[dict get $record bench] eq [row_bench $row] && [dict get $record name] eq [row_name $row]
+                        && [dict get $record corner] eq $corner && [dict get $record vcm] ne "" ? $record : [continue]}
+                }]
+                set single $row
+                dict set single corners [list $corner]
+                foreach vcm [lsort -real -unique [lmap record $mine {dict get $record vcm}]] {
+                    set at [lmap record $mine {expr {[dict get $record vcm] == $vcm ? $record : [continue]}}]
+                    lappend by_vcm [format "%s V: %.4g" $vcm [dict get [judge_row $single $at] worst]]
                 }
-                set keys [lsort -real [lmap key [dict keys $worst_at] {expr {$key eq "" ? [continue] : $key}}]]
-                set by_vcm [join [lmap vcm $keys {format "%s V: %.4g" $vcm [dict get $worst_at $vcm]}] ", "]
             }
-            lappend lines [format "| %s | %s | %s | %s | %s |" $name $corner $by_vcm \
+            lappend lines [format "| %s | %s | %s | %s | %s |" $name $corner [join $by_vcm ", "] \
                 [number_text [dict get $result worst]] [relative [dict get $result run]]]
         }
     }
     return $lines
 }
 
-proc size::worst_by_corner {row records} {
-    set worst [dict create]
-    foreach corner [dict get $row corners] {
-        set single $row
-        dict set single corners [list $corner]
-        dict set worst $corner [dict get [judge_row $single $records] worst]
+# The branch run repeats the bench's energy integration, so its total must agree with energy_fj
+proc size::check_branch_total {energy records {tolerance 0.01}} {
+    dict for {vcm entries} [dict get $energy table] {
+        set total [expr {[dict get $entries total evaluation] + [dict get $entries total reset]}]
+        set bench ""
+        foreach record $records {
+            if {[dict get $record bench] eq "transient" && [dict get $record name] eq "energy_fj"
+                && [dict get $record corner] eq [dict get $energy corner] && [dict get $record vcm] == $vcm} {
+                set bench [dict get $record value]
+            }
+        }
+        if {$bench eq ""} {
+            error "no transient.energy_fj at [dict get $energy corner], Vcm $vcm V to check the branch total against"
+        }
+        if {abs($total - $bench) > $tolerance * abs($bench)} {
+            error [format "branch total %.4g fJ at Vcm %s V differs from energy_fj %.4g fJ by more than %g %%" \
+                $total $vcm $bench [expr {100 * $tolerance}]]
+        }
     }
-    return $worst
 }
