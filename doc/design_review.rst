@@ -144,18 +144,20 @@ four feasibility probes of the comparator in the kit.
        at ss, 1.08 V, -40 C and Vcm = 0.7 V (an earlier run of doc/attempts/run_attempt.sh). The
        sizing now judges sign at ss, 1.08 V, 125 C and at the cold corners of the CLK1 window,
        with 0.756 at ss, 1.08 V, 125 C and Vcm = 0.7 V the worst (sizing run), and the sign-off run
-       holds it at all six corners. The offset bench showed no memory effect at tt: forcing a +/-50 mV decision before
-       every bisection step moved the result by less than its 0.02 mV resolution.
+       holds it at all six corners. The offset bench showed no memory effect at tt: forcing a
+       +/-50 mV decision before every bisection step moved the result by less than its 0.02 mV
+       resolution.
    * - R12
      - serious
      - Four feasibility probes found that the latch devices set most of the offset, that offset,
-       energy and kickback trade against each other in every sizing, and that `set rndseed` in
+       energy and kickback trade against each other in every sizing, and that ``set rndseed`` in
        .spiceinit leaves the kit's mismatch draws random in ngspice-45.
      - The plan gives the offset split by device group, the gain lever, the origin of the kick,
        the energy rule with measured branches, and the fixed-seed mechanism. The limits stay.
      - The sizing report (blocks/te_comparator/sizing.md) splits the offset sigma of the chosen
        point by device group with the other groups' mismatch off (mm_ok=0) at the four offset
-       corners, and the energy by VDD branch at tt with ammeters in the branches. At fs, 1.08 V,
+       corners, and the energy by VDD branch at tt with ammeters in the branches, whose total must
+       agree with energy_fj of the same point within 1 %. At fs, 1.08 V,
        -40 C the groups give 4.55 mV (input pair), 3.06 (M6-7), 5.84 (M4-5), 1.94 (M0-1), 1.11
        (M2-3) and 0.12 (the rest), and M4-5 give only 2.76 mV at tt, so the NMOS latch sets the
        offset at the fast-NMOS cold corner (sizing run).
@@ -170,7 +172,7 @@ four feasibility probes of the comparator in the kit.
        and sign there as well, and the transient bench prints the B difference when CLK1 crosses
        VDD/2. The CLK1 generator timed from B is dropped.
      - The sizing report's crossing table, at six cold corners and every Vcm. The narrowest window
-       is 77.0 ps at fs, 1.08 V, -40 C and Vcm = 0.84 V, and sign there is 0.996 or more (sizing
+       is 77.0 ps at fs, 1.08 V, -40 C and Vcm = 0.84 V, and sign there is 0.9957 or more (sizing
        run). The B difference at CLK1 is as small as 0.17 mV at sf, 1.08 V, -40 C, because CLK1
        closes the switches before B has moved, which the decision rows show to be harmless. It is
        printed and decides nothing.
