@@ -16,7 +16,7 @@ PRIM := build/primitives
 # Each case has its own Magic process and folder. A ring case waits for the cell it encloses.
 inner_of = $(shell sed -n 's/^inner  *//p' $(CASE_DIR)/$(1).tcl)
 
-.PHONY: all primitives blocks benches sizing lvs-klayout ring-check pytest signoff test clean
+.PHONY: all primitives blocks benches sizing lvs-klayout ring-check rule-check pytest signoff release test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -48,7 +48,9 @@ $(BLOCK_NETLISTS): build/blocks/%.spice: blocks/%.sch $$(dir blocks/$$*)sizes.tc
 BENCHES := $(sort $(basename $(notdir $(wildcard benches/*.sch))))
 BENCH_DECKS := $(foreach block,$(COMPARATORS),$(foreach bench,$(BENCHES),build/benches/$(block)/$(bench).spice))
 
-benches: build/benches/mosarray.sp $(BENCH_DECKS)
+PRIMITIVE_DECKS := $(foreach bench,diffpair crosspair mirror,build/benches/$(bench).sp)
+
+benches: build/benches/mosarray.sp $(PRIMITIVE_DECKS) $(BENCH_DECKS)
 
 build/benches/te_comparator/%.spice: benches/%.sch blocks/te_comparator/te_comparator.sym $(BLOCK_NETLISTS) xschemrc
 	mkdir -p $(dir $@)
@@ -58,6 +60,10 @@ build/benches/te_comparator/%.spice: benches/%.sch blocks/te_comparator/te_compa
 build/benches/mosarray.sp: benches/mosarray.tcl $(GENERATORS) $(wildcard $(CASE_DIR)/mosarray_*.tcl)
 	mkdir -p $(dir $@)
 	tclsh benches/mosarray.tcl $(wildcard $(CASE_DIR)/mosarray_*.tcl) > $@.tmp && mv $@.tmp $@
+
+$(PRIMITIVE_DECKS): build/benches/%.sp: benches/primitives.tcl $(GENERATORS) $$(wildcard $(CASE_DIR)/$$*_*.tcl)
+	mkdir -p $(dir $@)
+	tclsh benches/primitives.tcl $* $(wildcard $(CASE_DIR)/$*_*.tcl) > $@.tmp && mv $@.tmp $@
 
 # Sizing study of the TE comparator, run by hand outside CI. It writes the committed sizes.tcl
 # and its margin report, and took 51 minutes with SIZING_JOBS=6 on six cores (taskset -c 2-7).
@@ -77,6 +83,10 @@ ring-check: primitives
 	    $(PYTHON) checks/ring_check.py $(PRIM)/$$cell/$$cell.gds --cell $$cell --rings $$rings || failed=1; \
 	done; exit $$failed
 
+# LU.b and the wide-line spacing rules, measured by our own script on every cell
+rule-check: primitives
+	$(PYTHON) checks/rule_check.py $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).gds)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -84,10 +94,15 @@ signoff: primitives blocks benches
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/te_comparator.toml
 
+# Release runs over every crossing of the ranges, by hand outside CI. Only the library's is built.
+release: primitives benches
+	$(SIGNOFF) run signoff/primitives-full.toml --release
+
 test: primitives blocks benches
 	$(MAKE) pytest
 	$(MAKE) lvs-klayout
 	$(MAKE) ring-check
+	$(MAKE) rule-check
 	$(MAKE) signoff
 
 clean:

@@ -1,9 +1,7 @@
 # MOS array bench deck on stdout, each case's array beside one kit device of the same size
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {rules draw case mosarray} {
-    source [file join $root primitives $part.tcl]
-}
+source [file join $root primitives library.tcl]
 
 # supply levels: drain, gate, source and bulk
 set levels {

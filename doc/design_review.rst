@@ -85,10 +85,9 @@ four feasibility probes of the comparator in the kit.
        checks/lvs_klayout.py therefore hands the kit a copy of our netlist in its own form, with kit
        MOS calls as M cards and exactly those devices left out whose four terminals share one net.
        Signoff's netgen drops shorted dummies on both sides and reads our netlist as written.
-     - ``make lvs-klayout`` matches all six primitive cases, among them the two with end dummies
-       (mosarray_p_abba_w1_nf4 and mosarray_n_w2_nf12); tests/test_lvs_klayout.py runs the kit on
-       mosarray_p_abba_w1_nf4 with the merged netlist, and `signoff run signoff/primitives.toml`
-       matches all six in its lvs check.
+     - ``make lvs-klayout`` matches all fifteen primitive cases, thirteen of them with end dummies;
+       tests/test_lvs_klayout.py runs the kit on mosarray_p_abba_w1_nf4 with the merged netlist, and
+       ``signoff run signoff/primitives.toml`` matches all fifteen in its lvs check.
    * - R6
      - serious
      - The comparator configuration took its corners and offset rows from a separate range file.
@@ -98,8 +97,9 @@ four feasibility probes of the comparator in the kit.
        exactly. The release run is a configuration of its own (NAME-full) with its own locked
        limits.
      - signoff's lock check. ``signoff lock`` runs it alone, and ``signoff run`` compares the
-       copies with the lock by itself. signoff/primitives.toml includes exactly
-       signoff/primitives.limits.toml.
+       copies with the lock by itself. signoff/primitives.toml and signoff/primitives-full.toml
+       include exactly their locked limits, beside signoff/primitives-library.toml, which holds
+       only the cases, the benches and the fault.
    * - R7
      - serious
      - With every row of the double-tail configuration a stretch row, signoff fails it because no
@@ -113,7 +113,9 @@ four feasibility probes of the comparator in the kit.
        attempt records in out_of_reach, and the project cannot add a row of the same name.
      - Attempts are recorded in doc/attempts/. Once three exist, out_of_reach is added to the
        locked row and the limit stays as it is.
-     - The release runs (``make release``, not built yet).
+     - ``make release`` runs the library's release run, ``signoff run
+       signoff/primitives-full.toml --release``, which ended in SIGNOFF PASS with no row out of reach
+       (doc/release-1.md). The comparators' release runs are not built yet.
    * - R9
      - serious
      - Kickback was to be taken after the first cycle. After 20 ns of clock low, X settles at
@@ -230,7 +232,7 @@ These findings are not closed by a run yet:
   recorded attempts.
 - R4 and R17: the energy allowance for wiring is set against the first extraction, which needs the
   layout.
-- R7 and R8: the double-tail configuration and the release runs are not built yet.
+- R7 and R8: the double-tail configuration and the comparators' release runs are not built yet.
 - R14: offset at fs, 1.08 V, -40 C and ss, 1.08 V, 125 C misses the 8 mV and 24 mV rows over 200
   samples, so the release run will miss them.
 

@@ -1,10 +1,7 @@
 # Builds one primitive case in the current folder: CELL.mag, CELL.gds and CELL.spice.
 # Run by Magic with CASE set to the case file and CASES to the folder of all cases.
 
-set here [file dirname [file normalize [info script]]]
-foreach part {rules draw case mosarray guardring} {
-    source [file join $here $part.tcl]
-}
+source [file join [file dirname [file normalize [info script]]] library.tcl]
 
 proc write_file {path text} {
     set handle [open $path w]
@@ -19,51 +16,55 @@ proc build_case {case cases} {
     load $cell
     box values 0 0 0 0
 
-    switch -- [dict get $params generator] {
-        mosarray {
-            set p [mosarray::params $params]
-            set shapes [mosarray::layout $p]
-            draw::paint_shapes $shapes
-            draw::label_pins $shapes
-            set netlist [mosarray::netlist $cell $p]
+    set generator [dict get $params generator]
+    if {$generator ni $library::generators} {
+        error "unknown generator $generator"
+    }
+    if {$generator ne "guardring"} {
+        set p [${generator}::params $params]
+        set shapes [${generator}::layout $p]
+        draw::paint_shapes $shapes
+        draw::label_pins $shapes
+        set netlist [${generator}::netlist $cell $p]
+    } else {
+        set p [guardring::params $params]
+        set inner [dict get $p inner]
+        set inner_params [read_case [file join $cases $inner.tcl]]
+        set inner_generator [dict get $inner_params generator]
+        if {$inner_generator eq "guardring" || $inner_generator ni $library::generators} {
+            error "guardring: cannot enclose a $inner_generator case"
         }
-        guardring {
-            set p [guardring::params $params]
-            set inner [dict get $p inner]
-            set inner_p [mosarray::params [read_case [file join $cases $inner.tcl]]]
-            set kinds {nmos ptap pmos nwell}
-            if {[dict get $kinds [dict get $inner_p type]] ne [dict get $p kind]} {
-                error "guardring: a [dict get $p kind] ring does not belong around [dict get $inner_p type]"
-            }
-            set inner_shapes [mosarray::layout $inner_p]
+        set inner_p [${inner_generator}::params $inner_params]
+        set kinds {nmos ptap pmos nwell}
+        if {[dict get $kinds [dict get $inner_p type]] ne [dict get $p kind]} {
+            error "guardring: a [dict get $p kind] ring does not belong around [dict get $inner_p type]"
+        }
+        set inner_shapes [${inner_generator}::layout $inner_p]
 
-            # The inner cell sits at its own origin, and its pins are repeated on the
-            # same metal in the top cell, where sign-off looks for every port.
-            addpath [file join [file dirname [pwd]] $inner]
-            box 0 0 0 0
-            getcell $inner child 0 0 parent 0 0
-            set ring_shapes [guardring::layout $p [draw::bbox $inner_shapes]]
-            set pins {}
-            foreach shape $inner_shapes {
-                if {[lindex $shape 0] ne "pin"} continue
-                lassign $shape kind name layer x0 y0 x1 y1
-                lappend ring_shapes [draw::rect $layer $x0 $y0 $x1 $y1]
+        # The inner cell sits at its own origin, and its pins are repeated on the
+        # same metal in the top cell, where sign-off looks for every port.
+        addpath [file join [file dirname [pwd]] $inner]
+        box 0 0 0 0
+        getcell $inner child 0 0 parent 0 0
+        set ring_shapes [guardring::layout $p [draw::bbox $inner_shapes]]
+        set pins {}
+        foreach shape $inner_shapes {
+            if {[lindex $shape 0] ne "pin"} continue
+            lassign $shape kind name layer x0 y0 x1 y1
+            lappend ring_shapes [draw::rect $layer $x0 $y0 $x1 $y1]
+            lappend pins $shape
+        }
+        set inner_ports [${inner_generator}::ports $inner_p]
+        set ports $inner_ports
+        foreach shape $ring_shapes {
+            if {[lindex $shape 0] eq "pin" && [lindex $shape 1] ni $ports} {
                 lappend pins $shape
+                lappend ports [lindex $shape 1]
             }
-            set ports [mosarray::ports $inner_p]
-            foreach shape $ring_shapes {
-                if {[lindex $shape 0] eq "pin" && [lindex $shape 1] ni $ports} {
-                    lappend pins $shape
-                    lappend ports [lindex $shape 1]
-                }
-            }
-            draw::paint_shapes $ring_shapes
-            draw::label_pins $pins
-            set netlist [guardring::netlist $cell $ports $inner [mosarray::ports $inner_p]]
         }
-        default {
-            error "unknown generator [dict get $params generator]"
-        }
+        draw::paint_shapes $ring_shapes
+        draw::label_pins $pins
+        set netlist [guardring::netlist $cell $ports $inner $inner_ports]
     }
 
     select top cell

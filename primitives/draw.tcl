@@ -17,6 +17,20 @@ namespace eval draw {
         return [list pin $name $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
     }
 
+    proc shift {shapes dx dy} {
+        set moved {}
+        foreach shape $shapes {
+            if {[lindex $shape 0] eq "rect"} {
+                lassign $shape kind layer x0 y0 x1 y1
+                lappend moved [rect $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+            } else {
+                lassign $shape kind name layer x0 y0 x1 y1
+                lappend moved [pin $name $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+            }
+        }
+        return $moved
+    }
+
     proc bbox {shapes} {
         set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
         foreach shape $shapes {

@@ -1,4 +1,4 @@
-# MOS array: sg13_lv_nmos or sg13_lv_pmos fingers in one row, diffusion shared where the nets allow
+# MOS array: sg13_lv_nmos or sg13_lv_pmos fingers in one or more rows, diffusion shared where the nets allow
 
 namespace eval mosarray {
     variable defaults {
@@ -8,6 +8,9 @@ namespace eval mosarray {
     # cell geometry beyond the rules
     variable tap_height 0.40
     variable gate_strap_height 0.20
+    variable row_gap 0.30
+    variable jumper_width 0.30
+    variable bulk_riser_width 0.40
 
     # kept over the rule where two shapes of different nets meet
     variable margin 0.02
@@ -46,8 +49,12 @@ namespace eval mosarray {
             error "mosarray: strap_w below $rules::m2_width um (M2.a)"
         }
 
+        set rows [split [dict get $p pattern] /]
+        if {"" in $rows} {
+            error "mosarray: pattern [dict get $p pattern] has an empty row"
+        }
         set bulk [dict get $p bulk]
-        set pattern [split [dict get $p pattern] ""]
+        set pattern [split [join $rows ""] ""]
         dict for {name device} [dict get $p devices] {
             foreach key {nf d g s} {
                 if {![dict exists $device $key]} { error "mosarray: device $name has no $key" }
@@ -59,9 +66,8 @@ namespace eval mosarray {
             }
             if {$count == 0} { error "mosarray: device $name is not in the pattern" }
             if {$nf % $count} { error "mosarray: $nf fingers of $name do not split over $count places" }
-            set gate [dict get $device g]
-            if {$gate eq $bulk || $gate in [sd_nets $p]} {
-                error "mosarray: gate $gate of $name on a drain, source or bulk net is not drawn yet"
+            if {[dict get $device g] eq $bulk} {
+                error "mosarray: gate of $name on the bulk net is not drawn"
             }
         }
         foreach letter $pattern {
@@ -69,24 +75,56 @@ namespace eval mosarray {
                 error "mosarray: pattern letter $letter names no device"
             }
         }
+        jumpers $p
         return $p
     }
 
-    proc sd_nets {p} {
+    # Generators built on the array: their own parameters merged and checked, and the array they draw
+    proc wrapper_params {generator defaults user letters} {
+        set p [dict merge $defaults $user]
+        set known [concat generator [dict keys $defaults]]
+        foreach key [dict keys $p] {
+            if {$key ni $known} {
+                error "$generator: unknown parameter $key"
+            }
+        }
+        if {[regexp "\[^$letters\]" [dict get $p pattern]]} {
+            set names [split $letters ""]
+            set allowed "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+            error "$generator: pattern [dict get $p pattern] may hold only $allowed"
+        }
+        return $p
+    }
+
+    proc wrapped {p devices} {
+        set array [dict create devices $devices bulk B]
+        foreach key {type w l pattern dummies strap_w} {
+            dict set array $key [dict get $p $key]
+        }
+        return [params $array]
+    }
+
+    proc device_order {p row} {
+        set names [dict keys [dict get $p devices]]
+        if {$row % 2} { set names [lreverse $names] }
+        return $names
+    }
+
+    proc sd_nets {p {row 0}} {
         set nets {}
-        dict for {name device} [dict get $p devices] {
+        foreach name [device_order $p $row] {
             foreach key {d s} {
-                set net [dict get $device $key]
+                set net [dict get $p devices $name $key]
                 if {$net ne [dict get $p bulk] && $net ni $nets} { lappend nets $net }
             }
         }
         return $nets
     }
 
-    proc gate_nets {p} {
+    proc gate_nets {p {row 0}} {
         set nets {}
-        dict for {name device} [dict get $p devices] {
-            set net [dict get $device g]
+        foreach name [device_order $p $row] {
+            set net [dict get $p devices $name g]
             if {$net ni $nets} { lappend nets $net }
         }
         return $nets
@@ -104,24 +142,55 @@ namespace eval mosarray {
         return $nets
     }
 
-    # finger sequence from the pattern, each letter taking an equal share of its device
-    proc fingers {p} {
-        set pattern [split [dict get $p pattern] ""]
-        set sequence {}
-        foreach letter $pattern {
-            set nf [dict get $p devices $letter nf]
-            set share [expr {$nf / [llength [lsearch -all $pattern $letter]]}]
-            for {set i 0} {$i < $share} {incr i} { lappend sequence $letter }
+    # A gate net on a drain or source, or one that runs in several rows, is joined by a
+    # Metal2 riser beyond one end of the cell: the first such gate net on the left, the next on the right.
+    proc jumpers {p} {
+        set rows [split [dict get $p pattern] /]
+        set sides {}
+        set index 0
+        foreach net [gate_nets $p] {
+            set in_rows 0
+            foreach row $rows {
+                foreach letter [split $row ""] {
+                    if {[dict get $p devices $letter g] eq $net} { incr in_rows; break }
+                }
+            }
+            if {$net ni [sd_nets $p] && $in_rows < 2} continue
+            set side [expr {$index % 2 ? "right" : "left"}]
+            dict for {other other_side} $sides {
+                if {$other_side eq $side} {
+                    error "mosarray: gate nets $other and $net both need a riser on the $side"
+                }
+            }
+            dict set sides $net $side
+            incr index
         }
-        return $sequence
+        return $sides
+    }
+
+    # finger sequence of each row, each letter of the pattern taking an equal share of its device
+    proc fingers {p} {
+        set rows [split [dict get $p pattern] /]
+        set pattern [split [join $rows ""] ""]
+        set sequences {}
+        foreach row $rows {
+            set sequence {}
+            foreach letter [split $row ""] {
+                set nf [dict get $p devices $letter nf]
+                set share [expr {$nf / [llength [lsearch -all $pattern $letter]]}]
+                for {set i 0} {$i < $share} {incr i} { lappend sequence $letter }
+            }
+            lappend sequences $sequence
+        }
+        return $sequences
     }
 
     # Each island of diffusion is a list of column nets and the device of each gate between them.
     # Adjacent fingers share a column when they have a net in common; otherwise the
     # diffusion is broken. A new island is turned so that its right column can be shared.
-    proc islands {p} {
+    proc islands {p {row 0}} {
         set devices [dict get $p devices]
-        set sequence [fingers $p]
+        set sequence [lindex [fingers $p] $row]
         set islands {}
         set columns {}
         set gates {}
@@ -164,8 +233,48 @@ namespace eval mosarray {
         return $islands
     }
 
-    # every shape and pin of the cell, in um, with the bottom of the device diffusion at y = 0
-    proc layout {p} {
+    # Nets whose x extents come closer than space share no slot. Each net takes the
+    # lowest slot free of conflict, so nets side by side (the A and B halves of AB) share one.
+    proc slots {nets extents space} {
+        set slots {}
+        set taken {}
+        foreach net $nets {
+            lassign [dict get $extents $net] x0 x1
+            set slot 0
+            while 1 {
+                set free 1
+                foreach {other other_slot} $slots {
+                    if {$other_slot != $slot} continue
+                    lassign [dict get $extents $other] o0 o1
+                    if {$x0 < $o1 + $space && $o0 < $x1 + $space} { set free 0; break }
+                }
+                if {$free} break
+                incr slot
+            }
+            lappend slots $net $slot
+        }
+        return $slots
+    }
+
+    # A short strap or track grows to its least length, away from the middle of the row when it
+    # lies to one side, so that the halves of a mirrored pair stay mirror images and apart.
+    proc grow_to {x0 x1 length {middle {}}} {
+        if {$x1 - $x0 >= $length} {
+            return [list $x0 $x1]
+        }
+        set grow [expr {$length - ($x1 - $x0) + 0.01}]
+        set centre [expr {($x0 + $x1) / 2.0}]
+        if {$middle eq "" || abs($centre - $middle) < 1e-6} {
+            return [list [expr {$x0 - $grow / 2.0}] [expr {$x1 + $grow / 2.0}]]
+        } elseif {$centre < $middle} {
+            return [list [expr {$x0 - $grow}] $x1]
+        }
+        return [list $x0 [expr {$x1 + $grow}]]
+    }
+
+    # One row with the bottom of its device diffusion at y = 0. Besides its shapes it gives
+    # the Metal1 gate straps, the Metal2 tracks and the Metal1 bulk rail by net, for the joins.
+    proc row_layout {p row sides full_tracks} {
         variable tap_height
         variable gate_strap_height
         variable margin
@@ -180,40 +289,12 @@ namespace eval mosarray {
             lassign {pdiff pdc ntap nsc} diff diff_contact tap tap_contact
         }
         set shapes {}
-
-        # strips and Metal2 tracks
         set cnt $rules::cnt_width
-        set strip_half [expr {$rules::v1_width / 2.0 + $rules::v1_m1_enc}]
-        set strip_top [expr {$w - $rules::cnt_act_enc + $rules::m1_cnt_endcap}]
-        set m1_inset [expr {$rules::cnt_act_enc - $rules::m1_cnt_endcap}]
-        set track_space [expr {$strap_w > $rules::m2_wide ? $rules::m2_wide_space : $rules::m2_space}]
-        set tracks [sd_nets $p]
-        set track_y {}
-        set top [expr {$strip_top - $rules::v1_m1_endcap}]
-        foreach net $tracks {
-            dict set track_y $net [list [expr {$top - $strap_w}] $top]
-            set top [expr {$top - $strap_w - $track_space}]
-        }
-        set strip_bottom [expr {min($rules::cnt_act_enc - $rules::m1_cnt_endcap,
-                                    $top + $track_space - $rules::v1_m1_endcap)}]
-
-        # gate straps above, one row per gate net
-        set first_strap [expr {$strip_top + $rules::m1_space + $margin}]
-        set gate_row_pitch [expr {$gate_strap_height + $rules::m1_space + $margin}]
-
-        # tap rail below, clear of the dummy gate contacts and of the strips
-        set dummy_pc_top [expr {-$rules::cnt_gat_act - $margin}]
-        set dummy_pad_bottom [expr {$dummy_pc_top - $cnt - $rules::cnt_gat_enc}]
-        set rail_top [expr {min($dummy_pad_bottom - $rules::gat_act_space,
-                                $strip_bottom - $rules::m1_wide_space + $m1_inset)}]
-        set rail_bottom [expr {$rail_top - $tap_height}]
 
         # columns and gates along x
         set x 0.0
-        set column_x {}
-        set gate_x {}
         set island_x {}
-        foreach island [islands $p] {
+        foreach island [islands $p $row] {
             lassign $island columns gates
             set x0 $x
             set contact [expr {$x0 + $rules::cnt_act_enc}]
@@ -233,12 +314,98 @@ namespace eval mosarray {
         set xmin [lindex $island_x 0 0]
         set xmax [lindex $island_x end 1]
 
-        set gate_rows {}
-        foreach net [gate_nets $p] { lappend gate_rows $net }
-        set pad_half [expr {max(($cnt + 2 * $rules::cnt_gat_enc) / 2.0, $l / 2.0)}]
-        set gate_centres {}
+        # columns and gate centres by net
         set track_columns {}
+        set gate_centres {}
+        foreach island $island_x {
+            lassign $island x0 x1 placed_columns placed_gates
+            if {[lindex $placed_gates 0 0] eq ""} continue
+            foreach column $placed_columns {
+                lassign $column net cx
+                if {$net ne $bulk} { dict lappend track_columns $net [expr {$cx + $cnt / 2.0}] }
+            }
+            foreach gate $placed_gates {
+                lassign $gate device gx
+                dict lappend gate_centres [dict get $p devices $device g] [expr {$gx + $l / 2.0}]
+            }
+        }
+        set tracks {}
+        foreach net [sd_nets $p $row] {
+            if {[dict exists $track_columns $net]} { lappend tracks $net }
+        }
+        set gate_rows {}
+        foreach net [gate_nets $p $row] {
+            if {[dict exists $gate_centres $net]} { lappend gate_rows $net }
+        }
 
+        # x extents of tracks and straps; a net with a riser runs out to its side
+        set via_half [expr {($rules::v1_width + 2 * $rules::m2_v1_enc) / 2.0}]
+        set track_extent {}
+        foreach net $tracks {
+            set centres [lsort -real [dict get $track_columns $net]]
+            set x0 [expr {[lindex $centres 0] - $via_half - $rules::m2_v1_endcap}]
+            set x1 [expr {[lindex $centres end] + $via_half + $rules::m2_v1_endcap}]
+            lassign [grow_to $x0 $x1 [expr {$rules::m2_area / $strap_w}]] x0 x1
+            if {$full_tracks} {
+                set x0 [expr {min($x0, $xmin)}]
+                set x1 [expr {max($x1, $xmax)}]
+            }
+            dict set track_extent $net [list $x0 $x1]
+        }
+        set strap_end [expr {$cnt / 2.0 + $rules::m1_cnt_endcap}]
+        set strap_extent {}
+        foreach net $gate_rows {
+            set centres [lsort -real [dict get $gate_centres $net]]
+            set x0 [expr {[lindex $centres 0] - $strap_end}]
+            set x1 [expr {[lindex $centres end] + $strap_end}]
+            set length [expr {$rules::m1_area / $gate_strap_height}]
+            dict set strap_extent $net [grow_to $x0 $x1 $length [expr {($xmin + $xmax) / 2.0}]]
+        }
+        set track_reach $track_extent
+        set strap_reach $strap_extent
+        dict for {net side} $sides {
+            foreach name {track_reach strap_reach} {
+                if {![dict exists [set $name] $net]} continue
+                lassign [dict get [set $name] $net] x0 x1
+                if {$side eq "left"} { set x0 -1e6 } else { set x1 1e6 }
+                dict set $name $net [list $x0 $x1]
+            }
+        }
+
+        # Metal2 track slots from the top of the strips down
+        set strip_half [expr {$rules::v1_width / 2.0 + $rules::v1_m1_enc}]
+        set strip_top [expr {$w - $rules::cnt_act_enc + $rules::m1_cnt_endcap}]
+        set m1_inset [expr {$rules::cnt_act_enc - $rules::m1_cnt_endcap}]
+        set track_space [expr {$strap_w > $rules::m2_wide ? $rules::m2_wide_space : $rules::m2_space}]
+        set track_slot [slots $tracks $track_reach [expr {$track_space + $margin}]]
+        set track_pitch [expr {$strap_w + $track_space}]
+        set track_count [expr {[llength $tracks] ? max(0, [tcl::mathfunc::max {*}[dict values $track_slot]] + 1) : 0}]
+        set first_top [expr {$strip_top - $rules::v1_m1_endcap}]
+        set track_y {}
+        foreach net $tracks {
+            set top [expr {$first_top - [dict get $track_slot $net] * $track_pitch}]
+            dict set track_y $net [list [expr {$top - $strap_w}] $top]
+        }
+        set below [expr {$first_top - $track_count * $track_pitch}]
+        set strip_bottom [expr {min($rules::cnt_act_enc - $rules::m1_cnt_endcap,
+                                    $below + $track_space - $rules::v1_m1_endcap)}]
+
+        # gate straps above, in slots, kept further from a dummy plate as long as M1.e's run
+        set plate [expr {2 * ($cnt + $rules::cnt_gate_space) + $l + 2 * $strip_half}]
+        set strap_space [expr {[dict get $p dummies] && $plate > $rules::m1_wide_run
+                               ? $rules::m1_wide_space : $rules::m1_space}]
+        set first_strap [expr {$strip_top + $strap_space + $margin}]
+        set gate_row_pitch [expr {$gate_strap_height + $rules::m1_space + $margin}]
+        set strap_slot [slots $gate_rows $strap_reach [expr {$rules::m1_space + $margin}]]
+
+        # tap rail below, clear of the dummy gate contacts and of the strips
+        set dummy_pc_top [expr {-$rules::cnt_gat_act - $margin}]
+        set dummy_pad_bottom [expr {$dummy_pc_top - $cnt - $rules::cnt_gat_enc}]
+        set rail_top [expr {min($dummy_pad_bottom - $rules::gat_act_space,
+                                $strip_bottom - $rules::m1_wide_space + $m1_inset)}]
+        set rail_bottom [expr {$rail_top - $tap_height}]
+
+        set pad_half [expr {max(($cnt + 2 * $rules::cnt_gat_enc) / 2.0, $l / 2.0)}]
         foreach island $island_x {
             lassign $island x0 x1 placed_columns placed_gates
             lappend shapes [draw::rect $diff $x0 0 $x1 $w]
@@ -254,7 +421,6 @@ namespace eval mosarray {
                     set bottom [expr {$rail_bottom + $m1_inset}]
                 } else {
                     set bottom $strip_bottom
-                    dict lappend track_columns $net $mid
                 }
                 lappend shapes [draw::rect m1 [expr {$mid - $strip_half}] $bottom \
                                     [expr {$mid + $strip_half}] $strip_top]
@@ -274,8 +440,7 @@ namespace eval mosarray {
                     continue
                 }
                 set net [dict get $p devices $device g]
-                set row [lsearch $gate_rows $net]
-                set strap_bottom [expr {$first_strap + $row * $gate_row_pitch}]
+                set strap_bottom [expr {$first_strap + [dict get $strap_slot $net] * $gate_row_pitch}]
                 set pc_bottom [expr {$strap_bottom + ($gate_strap_height - $cnt) / 2.0}]
                 set pc_top [expr {$pc_bottom + $cnt}]
                 lappend shapes [draw::rect poly $gx [expr {-$rules::gat_endcap}] [expr {$gx + $l}] \
@@ -284,7 +449,6 @@ namespace eval mosarray {
                                     [expr {$centre + $pad_half}] [expr {$pc_top + $rules::cnt_gat_enc}]]
                 lappend shapes [draw::rect pc [expr {$centre - $cnt / 2.0}] $pc_bottom \
                                     [expr {$centre + $cnt / 2.0}] $pc_top]
-                dict lappend gate_centres $net $centre
             }
 
             # dummy: one Metal1 plate over its columns and gate contact, down to the rail
@@ -296,86 +460,231 @@ namespace eval mosarray {
         }
 
         # gate straps in Metal1
-        set strap_end [expr {$cnt / 2.0 + $rules::m1_cnt_endcap}]
-        set minimum_length [expr {$rules::m1_area / $gate_strap_height}]
+        set straps {}
         foreach net $gate_rows {
-            set centres [lsort -real [dict get $gate_centres $net]]
-            set x0 [expr {[lindex $centres 0] - $strap_end}]
-            set x1 [expr {[lindex $centres end] + $strap_end}]
-            if {$x1 - $x0 < $minimum_length} {
-                set grow [expr {($minimum_length - ($x1 - $x0)) / 2.0 + 0.005}]
-                set x0 [expr {$x0 - $grow}]
-                set x1 [expr {$x1 + $grow}]
-            }
-            set y0 [expr {$first_strap + [lsearch $gate_rows $net] * $gate_row_pitch}]
+            lassign [dict get $strap_extent $net] x0 x1
+            set y0 [expr {$first_strap + [dict get $strap_slot $net] * $gate_row_pitch}]
             set y1 [expr {$y0 + $gate_strap_height}]
             lappend shapes [draw::rect m1 $x0 $y0 $x1 $y1]
-            dict set pins $net [list m1 $x0 $y0 $x1 $y1]
+            dict set straps $net [list $x0 $y0 $x1 $y1]
         }
 
         # drain and source tracks in Metal2, one via stack per column
-        set via_half [expr {($rules::v1_width + 2 * $rules::m2_v1_enc) / 2.0}]
+        set track_rects {}
         foreach net $tracks {
             lassign [dict get $track_y $net] y0 y1
-            set centres [lsort -real [dict get $track_columns $net]]
-            set x0 [expr {[lindex $centres 0] - $via_half - $rules::m2_v1_endcap}]
-            set x1 [expr {[lindex $centres end] + $via_half + $rules::m2_v1_endcap}]
-            set minimum_length [expr {$rules::m2_area / $strap_w}]
-            if {$x1 - $x0 < $minimum_length} {
-                set grow [expr {($minimum_length - ($x1 - $x0)) / 2.0 + 0.005}]
-                set x0 [expr {$x0 - $grow}]
-                set x1 [expr {$x1 + $grow}]
-            }
+            lassign [dict get $track_extent $net] x0 x1
             lappend shapes [draw::rect m2 $x0 $y0 $x1 $y1]
-            foreach mid $centres {
+            foreach mid [lsort -real [dict get $track_columns $net]] {
                 lappend shapes [draw::rect v1 [expr {$mid - $via_half}] $y0 [expr {$mid + $via_half}] $y1]
             }
-            dict set pins $net [list m2 $x0 $y0 $x1 $y1]
+            dict set track_rects $net [list $x0 $y0 $x1 $y1]
         }
 
         # tap rail
         lappend shapes [draw::rect $tap $xmin $rail_bottom $xmax $rail_top]
         lappend shapes [draw::rect $tap_contact [expr {$xmin + $rules::cnt_act_enc}] [expr {$rail_bottom + $rules::cnt_act_enc}] \
                             [expr {$xmax - $rules::cnt_act_enc}] [expr {$rail_top - $rules::cnt_act_enc}]]
-        set rail [list m1 [expr {$xmin + $m1_inset}] [expr {$rail_bottom + $m1_inset}] \
+        set rail [list [expr {$xmin + $m1_inset}] [expr {$rail_bottom + $m1_inset}] \
                       [expr {$xmax - $m1_inset}] [expr {$rail_top - $m1_inset}]]
-        lappend shapes [draw::rect {*}$rail]
-        dict set pins $bulk $rail
+        lappend shapes [draw::rect m1 {*}$rail]
 
+        set well {}
         if {[dict get $p type] eq "pmos"} {
             set enclosure $rules::nw_pdiff_enc
-            set shapes [linsert $shapes 0 [draw::rect nwell [expr {$xmin - $enclosure}] [expr {$rail_bottom - $enclosure}] \
-                                              [expr {$xmax + $enclosure}] [expr {$w + $enclosure}]]]
+            set well [list [expr {$xmin - $enclosure}] [expr {$rail_bottom - $enclosure}] \
+                          [expr {$xmax + $enclosure}] [expr {$w + $enclosure}]]
+        }
+        return [dict create shapes $shapes straps $straps tracks $track_rects rail $rail well $well \
+                    xmin $xmin xmax $xmax]
+    }
+
+    proc shift_rects {rects dy} {
+        set moved {}
+        dict for {net rect} $rects {
+            lassign $rect x0 y0 x1 y1
+            dict set moved $net [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
+        }
+        return $moved
+    }
+
+    # every shape and pin of the cell, in um, with the bottom of the first row's diffusion at y = 0
+    proc layout {p} {
+        variable row_gap
+        variable jumper_width
+        variable bulk_riser_width
+        variable margin
+
+        set sides [jumpers $p]
+        set row_count [llength [split [dict get $p pattern] /]]
+        set multirow [expr {$row_count > 1}]
+
+        # rows stacked upwards, every row the same way up
+        set rows {}
+        set top 0
+        for {set row 0} {$row < $row_count} {incr row} {
+            set built [row_layout $p $row $sides $multirow]
+            if {$row > 0} {
+                set bottom [lindex [draw::bbox [dict get $built shapes]] 1]
+                set dy [expr {$top + $row_gap - $bottom}]
+                dict set built shapes [draw::shift [dict get $built shapes] 0 $dy]
+                foreach key {straps tracks} {
+                    dict set built $key [shift_rects [dict get $built $key] $dy]
+                }
+                lassign [dict get $built rail] x0 y0 x1 y1
+                dict set built rail [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
+                if {[llength [dict get $built well]]} {
+                    lassign [dict get $built well] x0 y0 x1 y1
+                    dict set built well [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
+                }
+            }
+            set top [lindex [draw::bbox [dict get $built shapes]] 3]
+            lappend rows $built
         }
 
+        set shapes {}
+        foreach built $rows { lappend shapes {*}[dict get $built shapes] }
+        lassign [draw::bbox $shapes] cell_x0 cell_y0 cell_x1 cell_y1
+
+        # Metal2 risers beyond the ends, each with a via pad on every strap of its net
+        set riser_x {}
+        set clearance [expr {$rules::m2_wide_space + 0.06}]
+        set via_cut_half [expr {$rules::v1_width / 2.0}]
+        set via_half [expr {$via_cut_half + $rules::m2_v1_enc}]
+        dict for {net side} $sides {
+            if {$side eq "left"} {
+                set x1 [expr {$cell_x0 - $clearance}]
+                set x0 [expr {$x1 - $jumper_width}]
+            } else {
+                set x0 [expr {$cell_x1 + $clearance}]
+                set x1 [expr {$x0 + $jumper_width}]
+            }
+            dict set riser_x $net [list $x0 $x1]
+            set centre [expr {($x0 + $x1) / 2.0}]
+            set ys {}
+            foreach built $rows {
+                if {[dict exists [dict get $built tracks] $net]} {
+                    lassign [dict get $built tracks $net] t0 ty0 t1 ty1
+                    if {$side eq "left"} { set t0 $x0 } else { set t1 $x1 }
+                    lappend shapes [draw::rect m2 $t0 $ty0 $t1 $ty1]
+                    lappend ys $ty0 $ty1
+                }
+                if {[dict exists [dict get $built straps] $net]} {
+                    lassign [dict get $built straps $net] s0 sy0 s1 sy1
+                    set middle [expr {($sy0 + $sy1) / 2.0}]
+                    if {$side eq "left"} { set s0 $centre } else { set s1 $centre }
+                    lappend shapes [draw::rect m1 $s0 $sy0 $s1 $sy1]
+                    set pad_x [expr {$via_cut_half + $rules::v1_m1_endcap}]
+                    set pad_y [expr {$via_cut_half + $rules::v1_m1_enc}]
+                    lappend shapes [draw::rect m1 [expr {$centre - $pad_x}] [expr {$middle - $pad_y}] \
+                                        [expr {$centre + $pad_x}] [expr {$middle + $pad_y}]]
+                    lappend shapes [draw::rect v1 [expr {$centre - $via_half}] [expr {$middle - $via_half}] \
+                                        [expr {$centre + $via_half}] [expr {$middle + $via_half}]]
+                    set reach [expr {$via_cut_half + $rules::m2_v1_endcap}]
+                    lappend ys [expr {$middle - $reach}] [expr {$middle + $reach}]
+                }
+            }
+            lappend shapes [draw::rect m2 $x0 [tcl::mathfunc::min {*}$ys] $x1 [tcl::mathfunc::max {*}$ys]]
+        }
+
+        if {$multirow} {
+            # bulk rails joined by Metal1 risers outside everything else
+            set outer_x0 $cell_x0
+            set outer_x1 $cell_x1
+            dict for {net range} $riser_x {
+                set outer_x0 [expr {min($outer_x0, [lindex $range 0])}]
+                set outer_x1 [expr {max($outer_x1, [lindex $range 1])}]
+            }
+            set left1 [expr {$outer_x0 - $rules::m1_wide_space - 0.03}]
+            set left0 [expr {$left1 - $bulk_riser_width}]
+            set right0 [expr {$outer_x1 + $rules::m1_wide_space + 0.03}]
+            set right1 [expr {$right0 + $bulk_riser_width}]
+            set rail_ys {}
+            foreach built $rows {
+                lassign [dict get $built rail] r0 ry0 r1 ry1
+                lappend shapes [draw::rect m1 $left0 $ry0 $right1 $ry1]
+                lappend rail_ys $ry0 $ry1
+            }
+            set y0 [tcl::mathfunc::min {*}$rail_ys]
+            set y1 [tcl::mathfunc::max {*}$rail_ys]
+            lappend shapes [draw::rect m1 $left0 $y0 $left1 $y1]
+            lappend shapes [draw::rect m1 $right0 $y0 $right1 $y1]
+
+            # Metal3 risers for the drain and source nets that no Metal2 riser joins,
+            # side by side about the middle of the rows
+            set shared {}
+            foreach net [sd_nets $p] {
+                if {![dict exists $sides $net]} { lappend shared $net }
+            }
+            set pitch [expr {$rules::m3_width + $rules::m3_space + 2 * $margin}]
+            set middle [expr {([dict get [lindex $rows 0] xmin] + [dict get [lindex $rows 0] xmax]) / 2.0}]
+            set v2_half [expr {$rules::v2_width / 2.0 + $rules::v2_m2_enc}]
+            set index 0
+            foreach net $shared {
+                set centre [expr {$middle + ($index - ([llength $shared] - 1) / 2.0) * $pitch}]
+                set ys {}
+                foreach built $rows {
+                    if {![dict exists [dict get $built tracks] $net]} continue
+                    lassign [dict get $built tracks $net] t0 ty0 t1 ty1
+                    set ty [expr {($ty0 + $ty1) / 2.0}]
+                    lappend shapes [draw::rect v2 [expr {$centre - $v2_half}] [expr {$ty - $v2_half}] \
+                                        [expr {$centre + $v2_half}] [expr {$ty + $v2_half}]]
+                    set reach [expr {$rules::v2_width / 2.0 + $rules::m3_v2_endcap}]
+                    lappend ys [expr {$ty - $reach}] [expr {$ty + $reach}]
+                }
+                set half [expr {$rules::m3_width / 2.0}]
+                lappend shapes [draw::rect m3 [expr {$centre - $half}] [tcl::mathfunc::min {*}$ys] \
+                                    [expr {$centre + $half}] [tcl::mathfunc::max {*}$ys]]
+                incr index
+            }
+        }
+
+        # one n-well over every row
+        if {[dict get $p type] eq "pmos"} {
+            set wells {}
+            foreach built $rows {
+                lassign [dict get $built well] x0 y0 x1 y1
+                lappend wells [list rect nwell $x0 $y0 $x1 $y1]
+            }
+            set shapes [linsert $shapes 0 [draw::rect nwell {*}[draw::bbox $wells]]]
+        }
+
+        # pins on the first row
+        set first [lindex $rows 0]
         foreach net [ports $p] {
-            lappend shapes [draw::pin $net {*}[dict get $pins $net]]
+            if {$net eq [dict get $p bulk]} {
+                lappend shapes [draw::pin $net m1 {*}[dict get $first rail]]
+            } elseif {[dict exists [dict get $first tracks] $net]} {
+                lappend shapes [draw::pin $net m2 {*}[dict get $first tracks $net]]
+            } else {
+                lappend shapes [draw::pin $net m1 {*}[dict get $first straps $net]]
+            }
         }
         return $shapes
     }
 
-    proc netlist {cell p} {
+    proc netlist {cell p {source primitives/mosarray.tcl} {order {}}} {
+        if {![llength $order]} { set order [ports $p] }
         if {[dict get $p type] eq "nmos"} { set model sg13_lv_nmos } else { set model sg13_lv_pmos }
         set size "w=[dict get $p w]u l=[dict get $p l]u"
         set bulk [dict get $p bulk]
-        set lines [list "* $cell, written by primitives/mosarray.tcl from its parameters" \
-                       ".subckt $cell [join [ports $p] " "]"]
+        set lines [list "* $cell, written by $source from its parameters" \
+                       ".subckt $cell [join $order " "]"]
         dict for {name device} [dict get $p devices] {
             for {set i 1} {$i <= [dict get $device nf]} {incr i} {
                 lappend lines "X$name$i [dict get $device d] [dict get $device g] [dict get $device s] $bulk $model $size"
             }
         }
         if {[dict get $p dummies]} {
-            foreach side {LEFT RIGHT} {
-                lappend lines "XDUMMY$side $bulk $bulk $bulk $bulk $model $size"
+            set row_count [llength [split [dict get $p pattern] /]]
+            for {set row 1} {$row <= $row_count} {incr row} {
+                set suffix [expr {$row_count > 1 ? $row : ""}]
+                foreach side {LEFT RIGHT} {
+                    lappend lines "XDUMMY$side$suffix $bulk $bulk $bulk $bulk $model $size"
+                }
             }
         }
         lappend lines ".ends"
         return "[join $lines \n]\n"
-    }
-
-    proc build {cell p} {
-        draw::paint_shapes [layout $p]
-        draw::label_pins [layout $p]
     }
 }

@@ -26,6 +26,7 @@ namespace eval rules {
     variable m1_cnt_endcap    0.05 ;# M1.c1
     variable m1_area          0.09 ;# M1.d
     variable m1_wide_space    0.22 ;# M1.e
+    variable m1_wide_run      1.0 ;# M1.e, parallel run above which M1.e applies
 
     # 5.17 Metal2
     variable m2_width         0.20 ;# M2.a
@@ -36,8 +37,20 @@ namespace eval rules {
     variable m2_wide_space    0.24 ;# M2.e
     variable m2_wide          0.39 ;# M2.e, width above which M2.e applies
 
+    # 5.17 Metal3, the same Metal(n) rules as Metal2
+    variable m3_width         0.20 ;# M3.a
+    variable m3_space         0.21 ;# M3.b
+    variable m3_v2_enc        0.005 ;# M3.c
+    variable m3_v2_endcap     0.05 ;# M3.c1
+    variable m3_area          0.144 ;# M3.d
+
     # 5.19 Via1
     variable v1_width         0.19 ;# V1.a
     variable v1_m1_enc        0.01 ;# V1.c
     variable v1_m1_endcap     0.05 ;# V1.c1
+
+    # 5.20 Via2
+    variable v2_width         0.19 ;# V2.a
+    variable v2_m2_enc        0.005 ;# V2.c
+    variable v2_m2_endcap     0.05 ;# V2.c1
 }

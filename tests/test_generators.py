@@ -1,12 +1,12 @@
 """Generator logic outside Magic: parameters, islands, ports and netlists."""
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PREAMBLE = "".join(f"source {ROOT / 'primitives' / part}.tcl\n"
-                   for part in ("rules", "draw", "case", "mosarray", "guardring"))
+PREAMBLE = f"source {ROOT / 'primitives' / 'library.tcl'}\n"
 
 
 # tclsh reading standard input goes on after an error, so the script is run from a file.
@@ -69,10 +69,27 @@ def test_source_on_bulk_runs_down_to_the_rail_without_a_track(tmp_path):
     ("mosarray", "type nmos w 0.295 pattern A devices {A {nf 1 d D g G s S}}", "no room for a contact"),
     ("mosarray", "type nmos l 0.125 pattern A devices {A {nf 1 d D g G s S}}", "Gat.a"),
     ("mosarray", "type nmos strap_w 0.195 pattern A devices {A {nf 1 d D g G s S}}", "M2.a"),
-    ("mosarray", "type nmos pattern A devices {A {nf 1 d D g D s S}}", "not drawn yet"),
+    ("mosarray", "type nmos pattern A devices {A {nf 1 d D g B s S}}", "on the bulk net"),
+    ("mosarray", "type nmos pattern AB//BA devices {A {nf 2 d DA g GA s S} B {nf 2 d DB g GB s S}}", "empty row"),
+    ("mosarray", "type nmos pattern ABC devices {A {nf 1 d DA g DA s S} B {nf 1 d DB g DB s S} "
+                 "C {nf 1 d DC g DC s S}}", "both need a riser on the left"),
     ("mosarray", "type nmos pattern A devices {A {nf 0 d D g G s S}}", "positive finger count"),
     ("mosarray", "type nmos pattern A devices {A {nf 1 d D s S}}", "has no g"),
     ("mosarray", "type nfet pattern A devices {A {nf 1 d D g G s S}}", "nmos or pmos"),
+    ("diffpair", "colour red", "unknown parameter colour"),
+    ("diffpair", "pattern ABCA/BAAB", "only A, B and /"),
+    ("diffpair", "nfa 3 pattern ABBA/BAAB", "do not split"),
+    ("crosspair", "colour red", "unknown parameter colour"),
+    ("crosspair", "pattern AC wiring gates", "only A, B and /"),
+    ("crosspair", "wiring cross", "latch or gates"),
+    ("crosspair", "pattern AB/BA wiring latch", "one row of the form A..AB..B"),
+    ("crosspair", "pattern ABBA wiring latch", "one row of the form A..AB..B"),
+    ("mirror", "colour red", "unknown parameter colour"),
+    ("mirror", "pattern ORBO", "only R and O"),
+    ("mirror", "ratio 0", "ratio must be a positive whole number"),
+    ("mirror", "ratio 1.5", "ratio must be a positive whole number"),
+    ("mirror", "ratio two", "ratio must be a positive whole number"),
+    ("mirror", "nf 0", "nf must be a positive whole number"),
     ("guardring", "kind ptap width 0.295", "no room for a contact"),
     ("guardring", "kind ptap space 0", "space must be positive"),
     ("guardring", "kind pwell", "ptap or nwell"),
@@ -88,6 +105,19 @@ def test_smallest_legal_sizes_are_accepted(tmp_path):
     tcl_ok("mosarray::params {type nmos w 0.30 l 0.13 strap_w 0.20 pattern A "
            "devices {A {nf 1 d D g G s S}}}", tmp_path)
     tcl_ok("guardring::params {kind ptap width 0.30 space 0.005}", tmp_path)
+    tcl_ok("diffpair::params {nfa 2 nfb 2 pattern AB/BA}", tmp_path)
+    tcl_ok("mirror::params {ratio 1}", tmp_path)
+
+
+def test_diode_connected_device_gets_a_left_riser(tmp_path):
+    params = "type nmos pattern A devices {A {nf 2 d D g D s S}}"
+    out = tcl_ok(f"set p [mosarray::params {{{params}}}]\n"
+                 "puts [mosarray::jumpers $p]\n"
+                 "foreach shape [mosarray::layout $p] { puts $shape }", tmp_path)
+    lines = out.splitlines()
+    assert lines[0].split() == ["D", "left"]
+    risers = [shape for shape in map(str.split, lines[1:]) if shape[:2] == ["rect", "m2"] and float(shape[4]) < 0]
+    assert risers
 
 
 def test_ring_is_closed_around_the_box(tmp_path):
@@ -107,3 +137,204 @@ def test_garbled_case_is_refused(tmp_path, text):
 def test_missing_case_is_refused(tmp_path):
     code, out, err = tcl(f"read_case {tmp_path / 'absent.tcl'}", tmp_path)
     assert code != 0
+
+
+# cases of the generators built on the MOS array
+CASES = ROOT / "tests" / "cases" / "primitives"
+PAIR_CASES = ["diffpair_n_w0p75_nf8", "diffpair_n_w2_nf4", "diffpair_p_w1_nf4",
+              "crosspair_n_gates_w0p6_nf1", "crosspair_p_gates_w1p2_nf1", "crosspair_n_latch_w1_nf2",
+              "mirror_n_w0p5_nf2_x4", "mirror_n_w1_nf2_x1", "mirror_p_w1_nf2_x2"]
+PORTS = {"diffpair": ["DA", "DB", "GA", "GB", "S", "B"],
+         "crosspair latch": ["DA", "DB", "S", "B"],
+         "crosspair gates": ["DA", "DB", "GA", "GB", "S", "B"],
+         "mirror": ["DREF", "DOUT", "S", "B"]}
+
+
+def case_params(name, **changes):
+    params = {}
+    for line in (CASES / f"{name}.tcl").read_text().splitlines():
+        if line.strip() and not line.strip().startswith("#"):
+            key, value = line.split(None, 1)
+            params[key] = value.strip()
+    params.update({key: str(value) for key, value in changes.items()})
+    return params
+
+
+def kind(params):
+    if params["generator"] == "crosspair":
+        return f"crosspair {params['wiring']}"
+    return params["generator"]
+
+
+def run_case(params, command, folder):
+    text = " ".join(f"{key} {{{value}}}" for key, value in params.items())
+    generator = params["generator"]
+    return tcl_ok(f"set p [{generator}::params {{{text}}}]\n{command.replace('GEN', generator)}", folder)
+
+
+def netlist(params, folder):
+    out = run_case(params, "puts -nonewline [GEN::netlist cell $p]", folder)
+    lines = out.splitlines()
+    subckt = next(line.split() for line in lines if line.startswith(".subckt"))
+    devices = [line.split() for line in lines if line.startswith("X")]
+    return lines, subckt, devices
+
+
+def shapes(params, folder):
+    out = run_case(params, "foreach shape [GEN::layout $p] { puts $shape }", folder)
+    return [line.split() for line in out.splitlines()]
+
+
+# netlists
+@pytest.mark.parametrize("name", PAIR_CASES)
+def test_case_netlist_follows_the_parameters(tmp_path, name):
+    params = case_params(name)
+    lines, subckt, devices = netlist(params, tmp_path)
+    assert subckt[1:] == ["cell"] + PORTS[kind(params)]
+    assert all("m=" not in line for line in lines)
+
+    counts = Counter(device[0].rstrip("0123456789") for device in devices)
+    if params["generator"] == "diffpair":
+        fingers = {"XA": int(params["nfa"]), "XB": int(params["nfb"])}
+    elif params["generator"] == "crosspair":
+        fingers = {"XA": int(params["nf"]), "XB": int(params["nf"])}
+    else:
+        fingers = {"XR": int(params["nf"]), "XO": int(params["nf"]) * int(params["ratio"])}
+    assert {key: value for key, value in counts.items() if not key.startswith("XDUMMY")} == fingers
+
+    rows = params["pattern"].count("/") + 1
+    suffixes = [str(row) for row in range(1, rows + 1)] if rows > 1 else [""]
+    dummies = [device for device in devices if device[0].startswith("XDUMMY")]
+    assert sorted(device[0] for device in dummies) == \
+        sorted(f"XDUMMY{side}{suffix}" for side in ("LEFT", "RIGHT") for suffix in suffixes)
+    assert all(device[1:5] == ["B", "B", "B", "B"] for device in dummies)
+
+    model = f"sg13_lv_{params['type']}"
+    for device in devices:
+        assert device[5] == model
+        assert float(device[6].removeprefix("w=").removesuffix("u")) == float(params["w"])
+        assert float(device[7].removeprefix("l=").removesuffix("u")) == float(params["l"])
+
+
+def test_diffpair_netlist_counts_each_half_on_its_own(tmp_path):
+    lines, subckt, devices = netlist(case_params("diffpair_n_w0p75_nf8", nfb=4), tmp_path)
+    assert [device[1:5] for device in devices if device[0].startswith("XA")] == [["DA", "GA", "S", "B"]] * 8
+    assert [device[1:5] for device in devices if device[0].startswith("XB")] == [["DB", "GB", "S", "B"]] * 4
+
+
+def test_latch_gates_cross_to_the_other_drain(tmp_path):
+    lines, subckt, devices = netlist(case_params("crosspair_n_latch_w1_nf2"), tmp_path)
+    assert [device[1:5] for device in devices if device[0].startswith("XA")] == [["DA", "DB", "S", "B"]] * 2
+    assert [device[1:5] for device in devices if device[0].startswith("XB")] == [["DB", "DA", "S", "B"]] * 2
+
+
+def test_gates_wiring_brings_both_gates_out(tmp_path):
+    lines, subckt, devices = netlist(case_params("crosspair_n_gates_w0p6_nf1"), tmp_path)
+    assert [device[1:5] for device in devices if device[0].startswith("XA")] == [["DA", "GA", "S", "B"]]
+    assert [device[1:5] for device in devices if device[0].startswith("XB")] == [["DB", "GB", "S", "B"]]
+
+
+def test_mirror_reference_is_diode_connected(tmp_path):
+    lines, subckt, devices = netlist(case_params("mirror_n_w0p5_nf2_x4"), tmp_path)
+    assert [device[1:5] for device in devices if device[0].startswith("XR")] == [["DREF", "DREF", "S", "B"]] * 2
+    assert [device[1:5] for device in devices if device[0].startswith("XO")] == [["DOUT", "DREF", "S", "B"]] * 8
+
+
+# risers
+@pytest.mark.parametrize("name, sides", [
+    ("diffpair_n_w0p75_nf8", ["GA", "left", "GB", "right"]),
+    ("mirror_n_w0p5_nf2_x4", ["DREF", "left"]),
+    ("crosspair_n_gates_w0p6_nf1", []),
+])
+def test_riser_sides(tmp_path, name, sides):
+    out = run_case(case_params(name), "puts [mosarray::jumpers [dict get $p array]]", tmp_path)
+    assert out.split() == sides
+
+
+# layouts
+@pytest.mark.parametrize("name", PAIR_CASES)
+def test_every_port_has_one_pin(tmp_path, name):
+    params = case_params(name)
+    pins = [shape[1] for shape in shapes(params, tmp_path) if shape[0] == "pin"]
+    assert sorted(pins) == sorted(PORTS[kind(params)])
+
+
+SWAP = {"DA": "DB", "DB": "DA", "GA": "GB", "GB": "GA"}
+
+
+def mirrored(records, axis):
+    flipped = []
+    for record in records:
+        *label, x0, y0, x1, y1 = record
+        flipped.append((*[SWAP.get(word, word) for word in label], 2 * axis - x1, y0, 2 * axis - x0, y1))
+    return flipped
+
+
+# Every record must find an unused partner among the others, to 5 nm; the spares need none.
+def unmatched(records, partners, spares=()):
+    left = list(partners)
+    missing = []
+    for record in records:
+        if record in spares:
+            continue
+        for index, other in enumerate(left):
+            if other[:-4] == record[:-4] and all(abs(a - b) <= 0.005 + 1e-9 for a, b in zip(other[-4:], record[-4:])):
+                del left[index]
+                break
+        else:
+            missing.append(record)
+    return missing
+
+
+def records(drawn, layers, pins=True):
+    found = []
+    for shape in drawn:
+        if shape[0] == "rect" and shape[1] in layers:
+            found.append((shape[1], *map(float, shape[2:])))
+        elif shape[0] == "pin" and pins:
+            found.append(("pin", shape[1], shape[2], *map(float, shape[3:])))
+    return found
+
+
+def axis(drawn):
+    xs = [float(value) for shape in drawn if shape[0] == "rect" for value in (shape[2], shape[4])]
+    return (min(xs) + max(xs)) / 2
+
+
+@pytest.mark.parametrize("name", [
+    "crosspair_n_gates_w0p6_nf1",
+    "crosspair_p_gates_w1p2_nf1",
+    "crosspair_n_latch_w1_nf2",
+])
+def test_crosspair_mirrors_onto_itself(tmp_path, name):
+    params = case_params(name)
+    drawn = shapes(params, tmp_path)
+    layers = {shape[1] for shape in drawn if shape[0] == "rect"}
+    if params["wiring"] == "latch":
+        layers -= {"m2", "m3", "v2"}
+    kept = records(drawn, layers)
+    assert unmatched(kept, mirrored(kept, axis(drawn))) == []
+
+
+# The Metal2 and Metal3 of the latch wiring are compared as one layer, because the swap between
+# them is deliberate. DB's Metal3 drop to its landing is the only m3 rect one via pad wide. The
+# Via2 joins at the risers mirror onto each other with the two crossing levels exchanged.
+def test_latch_wiring_mirrors_onto_itself_but_for_the_metal3_drop(tmp_path):
+    drawn = shapes(case_params("crosspair_n_latch_w1_nf2"), tmp_path)
+    pad = 0.19 + 2 * 0.005
+    drop = [shape for shape in records(drawn, {"m3"}, pins=False) if shape[3] - shape[1] <= pad + 1e-9]
+    assert len(drop) == 1
+    wiring = [("metal", *shape[1:]) for shape in records(drawn, {"m2", "m3"}, pins=False)]
+    spare = ("metal", *drop[0][1:])
+    assert unmatched(wiring, mirrored(wiring, axis(drawn)), [spare]) == []
+
+    crossings = sorted({shape[2] for shape in records(drawn, {"m3"}, pins=False) if shape[3] - shape[1] > 1})
+    assert len(crossings) == 2
+    low, high = crossings
+    joins = [shape for shape in records(drawn, {"v2"}, pins=False) if shape[2] >= low - 1e-9]
+    assert len(joins) == 2
+    exchanged = []
+    for layer, x0, y0, x1, y1 in mirrored(joins, axis(drawn)):
+        shift = high - low if y0 < high - 1e-9 else low - high
+        exchanged.append((layer, x0, y0 + shift, x1, y1 + shift))
+    assert unmatched(joins, exchanged) == []

@@ -1,28 +1,21 @@
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from spice_run import BenchError, schematic, simulate
+from spice_run import figures as named_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "mosarray.tcl"
 CASE_DIR = ROOT / "tests" / "cases" / "primitives"
-PRIMITIVES = ROOT / "build" / "primitives"
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 CASES = ["mosarray_n_w1_nf2", "mosarray_n_w2_nf12", "mosarray_p_abba_w1_nf4"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Limits in percent. The kit device is the same transistors in parallel, so the
 # schematic loss is rounding only.
 SCHEMATIC_TOLERANCE = 0.1
 PLANTED_TOLERANCE = 0.2  # relative, well inside a factor of 2
-
-
-class BenchError(Exception):
-    pass
 
 
 # Deck and cells
@@ -35,13 +28,6 @@ def deck_for(cases):
     done = generate(*(CASE_DIR / f"{case}.tcl" for case in cases))
     assert done.returncode == 0, done.stderr
     return done.stdout
-
-
-def schematic(cell):
-    path = PRIMITIVES / cell / f"{cell}.spice"
-    if not path.exists():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing: run make primitives first")
-    return path.read_text()
 
 
 def half_width(netlist, instance):
@@ -64,43 +50,8 @@ def extra_finger(netlist, instance, name):
     return "\n".join(lines) + "\n"
 
 
-# ngspice run
-def simulate(folder, deck, cells, corner="mos_tt", vdd=1.2):
-    folder.mkdir()
-    init = (KIT / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (folder / "cells.spice").write_text(cells)
-
-    # The deck's title stays first, and the models, supply and cells go in below it.
-    title, body = deck.split("\n", 1)
-    header = [f".lib cornerMOSlv.lib {corner}", f".param vdd={vdd}", ".include cells.spice"]
-    (folder / "run.sp").write_text("\n".join([title, *header, body]))
-
-    # PDK names another kit on this machine, and the kit's .spiceinit reads it.
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    return done
-
-
 def figures(done, count):
-    log = done.stdout + done.stderr
-    failure = re.compile(r"^\s*(error|fatal)\b|aborted|interrupted due to error|unable to", re.I)
-    errors = [line for line in log.splitlines() if failure.search(line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice exit {done.returncode}: {errors[:3]}")
-    values = []
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*id_loss_pct\s*=\s*(\S+)\s*", line)
-        if not match:
-            continue
-        if not re.fullmatch(NUMBER, match[1]):
-            raise BenchError(f"id_loss_pct is not a number: {line.strip()}")
-        values.append(float(match[1]))
-    if len(values) != count:
-        raise BenchError(f"{len(values)} values of id_loss_pct for {count} cases")
-    return values
+    return named_figures(done, "id_loss_pct", count)
 
 
 # Schematic

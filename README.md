@@ -8,9 +8,11 @@ The library is proved on a two-stage dynamic comparator with a transconductance-
 
 | Primitive | Generator | Status |
 |---|---|---|
-| MOS array (rows such as ABBA, shared diffusion, end dummies, Metal2 straps) | primitives/mosarray.tcl | built, three cases |
+| MOS array (rows such as ABBA or ABBA/BAAB, shared diffusion, end dummies, Metal2 straps) | primitives/mosarray.tcl | built, three cases |
 | guard ring (p+ substrate ring, or n+ ring in its own n-well) | primitives/guardring.tcl | built, three cases |
-| common-centroid differential pair, cross-coupled pair, current mirror | | not built yet |
+| differential pair (two-dimensional common centroid, end dummies) | primitives/diffpair.tcl | built, three cases |
+| cross-coupled pair (latch wired inside, or gates brought out) | primitives/crosspair.tcl | built, three cases |
+| current mirror (diode-connected reference, ratio N, interleaved) | primitives/mirror.tcl | built, three cases |
 
 The TE comparator (blocks/te_comparator/) exists as an xschem schematic and symbol, with every size
 in one generated file, sizes.tcl, written by the sizing script size.tcl. It has no layout yet, so
@@ -26,7 +28,7 @@ tcllib, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and the sign-off comman
 
 ```
 make          # builds every primitive case and bench deck, then runs signoff on each configuration
-make test     # what CI runs: build, pytest, KLayout LVS, ring check, signoff, all from source
+make test     # what CI runs: build, pytest, KLayout LVS, ring and rule checks, signoff, all from source
 ```
 
 `.ci/run` installs what the machine may lack (a virtual environment with pytest in `.venv/`),
@@ -37,7 +39,9 @@ Other targets: `make primitives` (one Magic process and folder per case under bu
 testbench in benches/ netlisted for each comparator), `make sizing` (the sizing study, by hand and
 outside CI, 51 minutes with SIZING_JOBS=6 on six cores),
 `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
-every built cell) and `make clean`.
+every built cell), `make rule-check` (checks/rule_check.py on every built cell), `make release` (the
+release run of the library, outside CI) and `make clean`. primitives/library.tcl sources the drawing
+helpers and every generator in order, and the build, the bench writers and the tests all read it.
 
 ## Cases
 
@@ -71,20 +75,68 @@ inner mosarray_n_w1_nf2
 net B
 ```
 
+The other generators take a short dict each and build on the MOS array, so their cells share its
+rows, straps and dummies:
+
+```
+generator diffpair          generator crosspair         generator mirror
+type nmos                   type nmos                   type nmos
+w 0.75                      w 1.0                       w 0.5
+l 0.2                       l 0.13                      l 0.5
+nfa 8                       nf 2                        nf 2
+nfb 8                       pattern AB                  ratio 4
+pattern ABBA/BAAB           wiring latch                pattern OROORO
+```
+
+| Generator | Parameters beyond type, w and l | Ports |
+|---|---|---|
+| diffpair | `nfa`, `nfb` fingers of A and B (equal but for a planted fault), `pattern` of A and B with `/` between rows | DA DB GA GB S B |
+| crosspair | `nf` fingers a side, `pattern`, `wiring latch` (A's gate on DB, B's on DA) or `wiring gates` | DA DB S B, or DA DB GA GB S B |
+| mirror | `nf` reference fingers, whole `ratio` N (N nf output fingers), `pattern` of R and O | DREF DOUT S B |
+
+All of them take `dummies` and `strap_w` as the MOS array does. A latch is drawn in one row of the
+form A..AB..B only, because its cross wiring is drawn for that row.
+
 ## Layout
 
 | Layer | Carries |
 |---|---|
-| Metal1 | one strip per diffusion column, gate straps above the row (one per gate net), bulk rail below |
-| Metal2 | one horizontal track per drain or source net over the row, `strap_w` wide |
+| Metal1 | one strip per diffusion column, gate straps above the row, bulk rail below, and risers joining the rails of several rows at both ends |
+| Metal2 | one horizontal track per drain or source net over the row, `strap_w` wide, and a riser beyond one end for a gate net that is also a drain (the mirror's reference) or that runs in several rows |
+| Metal3 | risers joining the tracks of a drain or source net over several rows, and the crossing of the latch wiring |
+
+Straps and tracks whose nets lie side by side share one height, so the two halves of a pair such
+as AB are mirror images. Rows of a multi-row pattern are stacked the same way up, each with its own
+dummies and tap rail, and the second row lists its devices in reverse so that A and B swap heights.
+The latch wiring crosses twice, DA in Metal2 under DB in Metal3 and then the other way round,
+because one crossing left the Metal3 side with 0.08 fF more to the bulk and the latch with 680 uV
+of offset.
 
 Every port is labelled on metal in the cell. Rules the generators use are kept in
 `primitives/rules.tcl`, each with its section of the SG13G2 Layout Rules.
 
 ## Sign-off
 
-`signoff/primitives.toml` holds every case as a cell with R and C extraction, the MOS array bench and
-the fault ring_gap. `signoff/te_comparator.toml` holds the TE comparator on its schematic at the six
+`signoff/primitives.toml` (three corners) and `signoff/primitives-full.toml` (every crossing of the
+ranges, the Release 1 gate with `--release`) include their locked limits and
+`signoff/primitives-library.toml`, which holds every case as a cell with R and C extraction, the four
+primitive benches and the fault ring_gap. Each bench deck is written from the cases by a Tcl script
+and prints its figure once for each case:
+
+| Deck | Written by | Figure |
+|---|---|---|
+| build/benches/mosarray.sp | benches/mosarray.tcl | id_loss_pct, the array against one kit device of the same W, L and fingers at Vgs = Vds = VDD |
+| build/benches/diffpair.sp | benches/primitives.tcl | offset_uv, V(GA) - V(GB) where the drains cross in a DC sweep, with equal resistive loads |
+| build/benches/crosspair.sp | benches/primitives.tcl | offset_uv, the drain difference at release that leaves the decision at even odds (24 bisection steps over +-10 mV, 20 fF a drain) |
+| build/benches/mirror.sp | benches/primitives.tcl | ratio_err_pct, with DOUT held at V(DREF) by an ideal follower |
+
+The pair and mirror benches bias each case from a kit device of its own size at Vgs = Vth + 0.2 V,
+with Vth read from the model at the corner, and the tails are ideal sources of twice that current.
+tests/test_primitive_benches.py plants a 1 mV gate source or an extra finger into each and checks
+the figure against the hand result (exactly -1 mV for the pair, Vx gm / (gm - gds) for the
+cross-coupled pair, 12.5 % for one output finger more of the 1:4 mirror).
+
+`signoff/te_comparator.toml` holds the TE comparator on its schematic at the six
 corners of the short run, with 30 mismatch samples of the offset at tt, and the faults
 input_half_width (M8 at half the fingers of M9, which must fail offset_3sigma) and
 tail_quarter_width (one of the four tail fingers, which must fail delay). The specification is
@@ -124,10 +176,15 @@ committed sizes alone, and `size.tcl probe` the latch expressions.
 |---|---|
 | `make lvs-klayout` | the kit's `run_lvs.py` on every case against the merged netlist. The kit reads devices only from M cards and purges all-bulk dummies from the layout side, so the script hands it a copy with kit MOS calls as M cards and exactly those devices left out whose four terminals share one net. |
 | `make ring-check` | every ring's diffusion and its Metal1 each form one closed loop, every gate of the ring's type lies inside it, and each cell holds the number of rings its case asks for (one for a guard ring case, none for a MOS array). |
+| `make rule-check` | LU.b (every part of an N+ area in the substrate lies within 20 um of a p+ tie) and the wide-line spaces M1.e, M1.f, M2.e to M5.f and TM2.bR, with values and layers read from the kit. It flags any part of N+ that is too far and measures true distance, where the kit's deck grows ties as octagons and flags only N+ areas that miss them entirely. |
 
 ## Known limits
 
-- A MOS array refuses a gate on one of its drain, source or bulk nets, so diode-connected devices
-  wait for the current mirror.
+- A MOS array refuses a gate on the bulk net, and at most one gate net a side may need a riser.
+- The latch wiring is not exactly mirror-symmetric: DB drops to its landing in Metal3 where DA
+  drops in Metal2. It leaves 0.02 fF between the two sides' capacitance to the bulk and about
+  300 uV of offset after extraction.
+- Dummies are separate islands at the row ends. The edge-diffusion form of the plan (a dummy gate
+  on the row's edge net) is not drawn.
 - The ring check holds each ring to every gate of its type in the cell, so two rings of one kind
   side by side fail. tests/test_ring_check.py keeps this case as an expected failure.
