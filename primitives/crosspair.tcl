@@ -1,7 +1,7 @@
 # Cross-coupled pair: wired as a latch inside the cell, or with both gates brought out
 
 namespace eval crosspair {
-    variable defaults {type nmos w 1.0 l 0.13 nf 2 pattern AB wiring latch dummies 1 strap_w 0.3}
+    variable defaults {type nmos w 1.0 l 0.13 nf 2 pattern AB wiring latch dummies edge strap_w 0.3}
 
     proc params {user} {
         variable defaults

@@ -1,7 +1,7 @@
 # Differential pair: two matched devices in a two-dimensional common centroid, end dummies
 
 namespace eval diffpair {
-    variable defaults {type nmos w 1.0 l 0.13 nfa 4 nfb 4 pattern ABBA/BAAB dummies 1 strap_w 0.3}
+    variable defaults {type nmos w 1.0 l 0.13 nfa 4 nfb 4 pattern ABBA/BAAB dummies edge strap_w 0.3}
     variable order {DA DB GA GB S B}
 
     # nfa and nfb are equal in normal use; they differ only for a planted fault

@@ -29,6 +29,9 @@ namespace eval mosarray {
         if {[dict get $p type] ni {nmos pmos}} {
             error "mosarray: type must be nmos or pmos, not [dict get $p type]"
         }
+        if {[dict get $p dummies] ni {0 1 edge}} {
+            error "mosarray: dummies must be 0, 1 or edge, not [dict get $p dummies]"
+        }
         if {[dict get $p strap] ne "m2"} {
             error "mosarray: only Metal2 straps are drawn"
         }
@@ -225,12 +228,28 @@ namespace eval mosarray {
         }
         lappend islands [list $columns $gates]
 
-        if {[dict get $p dummies]} {
-            set bulk [dict get $p bulk]
-            set islands [linsert $islands 0 [list [list $bulk $bulk] [list {}]]]
-            lappend islands [list [list $bulk $bulk] [list {}]]
+        # An island dummy has its own diffusion on the bulk net and no device name. An edge
+        # dummy, marked =, sits on the outer column of the row with its gate on the bulk net.
+        set bulk [dict get $p bulk]
+        switch -- [dict get $p dummies] {
+            1 {
+                set islands [linsert $islands 0 [list [list $bulk $bulk] [list {}]]]
+                lappend islands [list [list $bulk $bulk] [list {}]]
+            }
+            edge {
+                lassign [lindex $islands 0] columns gates
+                lset islands 0 [list [linsert $columns 0 [lindex $columns 0]] [linsert $gates 0 =]]
+                lassign [lindex $islands end] columns gates
+                lset islands end [list [concat $columns [lindex $columns end]] [concat $gates =]]
+            }
         }
         return $islands
+    }
+
+    # the nets on the two outer columns of a row, which its edge dummies sit on
+    proc edge_nets {p row} {
+        set islands [islands $p $row]
+        return [list [lindex $islands 0 0 0] [lindex $islands end 0 end]]
     }
 
     # Nets whose x extents come closer than space share no slot. Each net takes the
@@ -326,6 +345,7 @@ namespace eval mosarray {
             }
             foreach gate $placed_gates {
                 lassign $gate device gx
+                if {$device eq "="} continue
                 dict lappend gate_centres [dict get $p devices $device g] [expr {$gx + $l / 2.0}]
             }
         }
@@ -392,7 +412,7 @@ namespace eval mosarray {
 
         # gate straps above, in slots, kept further from a dummy plate as long as M1.e's run
         set plate [expr {2 * ($cnt + $rules::cnt_gate_space) + $l + 2 * $strip_half}]
-        set strap_space [expr {[dict get $p dummies] && $plate > $rules::m1_wide_run
+        set strap_space [expr {[dict get $p dummies] eq "1" && $plate > $rules::m1_wide_run
                                ? $rules::m1_wide_space : $rules::m1_space}]
         set first_strap [expr {$strip_top + $strap_space + $margin}]
         set gate_row_pitch [expr {$gate_strap_height + $rules::m1_space + $margin}]
@@ -403,6 +423,15 @@ namespace eval mosarray {
         set dummy_pad_bottom [expr {$dummy_pc_top - $cnt - $rules::cnt_gat_enc}]
         set rail_top [expr {min($dummy_pad_bottom - $rules::gat_act_space,
                                 $strip_bottom - $rules::m1_wide_space + $m1_inset)}]
+
+        # An edge dummy's gate contact sits below the strips, its Metal1 running down into the rail.
+        set edge_pad_top [expr {min($strip_bottom, 0) - $rules::m1_space - $margin}]
+        set edge_pc_top [expr {min($edge_pad_top - $rules::m1_cnt_endcap, -$rules::cnt_gat_act - $margin)}]
+        set edge_pc_bottom [expr {$edge_pc_top - $cnt}]
+        set edge_poly_bottom [expr {$edge_pc_bottom - $rules::cnt_gat_enc}]
+        if {[dict get $p dummies] eq "edge"} {
+            set rail_top [expr {min($rail_top, $edge_poly_bottom - $rules::gat_act_space)}]
+        }
         set rail_bottom [expr {$rail_top - $tap_height}]
 
         set pad_half [expr {max(($cnt + 2 * $rules::cnt_gat_enc) / 2.0, $l / 2.0)}]
@@ -437,6 +466,17 @@ namespace eval mosarray {
                                         [expr {$centre + $pad_half}] [expr {$dummy_pc_top + $rules::cnt_gat_enc}]]
                     lappend shapes [draw::rect pc [expr {$centre - $cnt / 2.0}] $pc_bottom \
                                         [expr {$centre + $cnt / 2.0}] $dummy_pc_top]
+                    continue
+                }
+                if {$device eq "="} {
+                    lappend shapes [draw::rect poly $gx $edge_poly_bottom [expr {$gx + $l}] \
+                                        [expr {$w + $rules::gat_endcap}]]
+                    lappend shapes [draw::rect poly [expr {$centre - $pad_half}] $edge_poly_bottom \
+                                        [expr {$centre + $pad_half}] [expr {$edge_pc_top + $rules::cnt_gat_enc}]]
+                    lappend shapes [draw::rect pc [expr {$centre - $cnt / 2.0}] $edge_pc_bottom \
+                                        [expr {$centre + $cnt / 2.0}] $edge_pc_top]
+                    lappend shapes [draw::rect m1 [expr {$centre - $cnt / 2.0}] [expr {$rail_top - $m1_inset - 0.05}] \
+                                        [expr {$centre + $cnt / 2.0}] [expr {$edge_pc_top + $rules::m1_cnt_endcap}]]
                     continue
                 }
                 set net [dict get $p devices $device g]
@@ -675,13 +715,16 @@ namespace eval mosarray {
                 lappend lines "X$name$i [dict get $device d] [dict get $device g] [dict get $device s] $bulk $model $size"
             }
         }
-        if {[dict get $p dummies]} {
-            set row_count [llength [split [dict get $p pattern] /]]
-            for {set row 1} {$row <= $row_count} {incr row} {
-                set suffix [expr {$row_count > 1 ? $row : ""}]
-                foreach side {LEFT RIGHT} {
-                    lappend lines "XDUMMY$side$suffix $bulk $bulk $bulk $bulk $model $size"
-                }
+        set row_count [llength [split [dict get $p pattern] /]]
+        for {set row 1} {$row <= $row_count} {incr row} {
+            set suffix [expr {$row_count > 1 ? $row : ""}]
+            switch -- [dict get $p dummies] {
+                1 { set edges [list $bulk $bulk] }
+                edge { set edges [edge_nets $p [expr {$row - 1}]] }
+                default { continue }
+            }
+            foreach side {LEFT RIGHT} net $edges {
+                lappend lines "XDUMMY$side$suffix $net $bulk $net $bulk $model $size"
             }
         }
         lappend lines ".ends"

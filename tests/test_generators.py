@@ -32,6 +32,18 @@ def test_abba_shares_the_source_column(tmp_path):
     assert out.split("\n")[0] == "{{B B} {{}}} {{DA S DB S DA} {A B B A}} {{B B} {{}}}"
 
 
+def test_edge_dummies_sit_on_the_outer_columns(tmp_path):
+    params = ABBA.replace("dummies 1", "dummies edge")
+    out = tcl_ok(f"set p [mosarray::params {{{params}}}]\n"
+                 "puts [mosarray::islands $p]\nputs [mosarray::edge_nets $p 0]\n"
+                 "puts [mosarray::netlist cell $p]", tmp_path)
+    lines = out.splitlines()
+    assert lines[0] == "{{DA DA S DB S DA DA} {= A B B A =}}"
+    assert lines[1] == "DA DA"
+    dummies = [line.split()[:5] for line in lines if line.startswith("XDUMMY")]
+    assert dummies == [["XDUMMYLEFT", "DA", "B", "DA", "B"], ["XDUMMYRIGHT", "DA", "B", "DA", "B"]]
+
+
 def test_separate_sources_break_the_diffusion(tmp_path):
     params = "type nmos pattern AB dummies 0 devices {A {nf 1 d DA g GA s SA} B {nf 1 d DB g GB s SB}}"
     out = tcl_ok(f"puts [llength [mosarray::islands [mosarray::params {{{params}}}]]]", tmp_path)
@@ -62,6 +74,7 @@ def test_source_on_bulk_runs_down_to_the_rail_without_a_track(tmp_path):
 
 @pytest.mark.parametrize("generator, params, message", [
     ("mosarray", "type nmos pattern A devices {A {nf 2 d D g G s S}} colour red", "unknown parameter colour"),
+    ("mosarray", "type nmos pattern A dummies 2 devices {A {nf 1 d D g G s S}}", "0, 1 or edge"),
     ("mosarray", "type nmos pattern ABA devices {A {nf 3 d D g G s S} B {nf 1 d D2 g G2 s S}}", "do not split"),
     ("mosarray", "type nmos pattern AB devices {A {nf 1 d D g G s S}}", "names no device"),
     ("mosarray", "type nmos pattern A devices {A {nf 1 d D g G s S} B {nf 1 d D2 g G2 s S}}", "not in the pattern"),
@@ -207,7 +220,14 @@ def test_case_netlist_follows_the_parameters(tmp_path, name):
     dummies = [device for device in devices if device[0].startswith("XDUMMY")]
     assert sorted(device[0] for device in dummies) == \
         sorted(f"XDUMMY{side}{suffix}" for side in ("LEFT", "RIGHT") for suffix in suffixes)
-    assert all(device[1:5] == ["B", "B", "B", "B"] for device in dummies)
+    if params["generator"] == "mirror":
+        assert all(device[1:5] == ["B", "B", "B", "B"] for device in dummies)
+    else:
+        # edge dummies: both diffusions on the row's outer net, gate and bulk on B
+        for device in dummies:
+            drain, gate, source, bulk = device[1:5]
+            assert drain == source and drain in PORTS[kind(params)]
+            assert (gate, bulk) == ("B", "B")
 
     model = f"sg13_lv_{params['type']}"
     for device in devices:

@@ -64,9 +64,12 @@ bulk B
 
 `w` is the width of one finger and `l` the gate length, in um. Each letter of the pattern takes an
 equal share of its device's fingers. Adjacent fingers share a diffusion column where they have a
-net in common, and the diffusion is broken where they do not. Dummies are separate islands at both
-ends with gate, source and drain on the bulk rail. The ports are every distinct drain, gate and source
-net in device order, then the bulk net. A guard ring case names the MOS array case it encloses:
+net in common, and the diffusion is broken where they do not. With `dummies 1` the dummies are
+separate islands at both ends with gate, source and drain on the bulk rail. With `dummies edge` each
+row ends in a dummy gate on its outer diffusion instead, turned off with its gate on the bulk rail
+and both diffusions on the row's outer net, so the end fingers see the same diffusion edge as the
+inner ones. The ports are every distinct drain, gate and source net in device order, then the bulk
+net. A guard ring case names the case it encloses, which may be of any generator but the ring:
 
 ```
 generator guardring
@@ -94,8 +97,9 @@ pattern ABBA/BAAB           wiring latch                pattern OROORO
 | crosspair | `nf` fingers a side, `pattern`, `wiring latch` (A's gate on DB, B's on DA) or `wiring gates` | DA DB S B, or DA DB GA GB S B |
 | mirror | `nf` reference fingers, whole `ratio` N (N nf output fingers), `pattern` of R and O | DREF DOUT S B |
 
-All of them take `dummies` and `strap_w` as the MOS array does. A latch is drawn in one row of the
-form A..AB..B only, because its cross wiring is drawn for that row.
+All of them take `dummies` and `strap_w` as the MOS array does. The two pairs default to edge
+dummies and the mirror to island dummies. A latch is drawn in one row of the form A..AB..B only,
+because its cross wiring is drawn for that row.
 
 ## Layout
 
@@ -181,10 +185,11 @@ committed sizes alone, and `size.tcl probe` the latch expressions.
 ## Known limits
 
 - A MOS array refuses a gate on the bulk net, and at most one gate net a side may need a riser.
-- The latch wiring is not exactly mirror-symmetric: DB drops to its landing in Metal3 where DA
-  drops in Metal2. It leaves 0.02 fF between the two sides' capacitance to the bulk and about
-  300 uV of offset after extraction.
-- Dummies are separate islands at the row ends. The edge-diffusion form of the plan (a dummy gate
-  on the row's edge net) is not drawn.
+- The latch wiring is not exactly mirror-symmetric, because DB drops to its landing in Metal3 where
+  DA drops in Metal2. It leaves DB with 0.02 fF more to the bulk, and the latch case with 286 to
+  326 uV of offset after extraction over the release run (doc/release-1.md), against a limit of
+  500 uV.
+- The kit's models carry no stress terms, so no bench shows what the edge dummies of the pairs
+  do on silicon.
 - The ring check holds each ring to every gate of its type in the cell, so two rings of one kind
   side by side fail. tests/test_ring_check.py keeps this case as an expected failure.

@@ -1,0 +1,46 @@
+# Release 1: the primitive library
+
+Release 1 is the primitive library: the MOS array, the guard ring, the differential pair, the
+cross-coupled pair and the current mirror, each built at three sizes from the cases in
+tests/cases/primitives/. Its gate is the release run of the library,
+`signoff run signoff/primitives-full.toml --release` (`make release`), which takes every case
+through the kit's DRC deck, Magic and netgen LVS, R and C extraction and the four primitive
+benches at all 21 crossings of the ranges, and plants the fault ring_gap.
+
+## Verdict
+
+The release run on commit 32b1f8b ended in `SIGNOFF PASS primitives-full`, with no row out of reach
+and nothing in signoff/pending under primitives or primitives-full. It took 58 s on six cores
+(`taskset -c 2-7`).
+
+| Check | Result |
+|---|---|
+| lock | 3 of 3 |
+| drc | 15 of 15 cells |
+| lvs | 15 of 15 cells |
+| pex | 15 of 15 cells |
+| spec | 5 of 5 rows, 21 corners |
+| faults | ring_gap caught |
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| mosarray_current | -0.5 to 5 % | 4.37 % (mosarray_n_w2_nf12) | ff, 1.32 V, -40 C |
+| diffpair_offset | -100 to 100 uV | -21.3 uV (diffpair_n_w0p75_nf8) | ff, 1.32 V, -40 C |
+| crosspair_offset | -500 to 500 uV | 325.5 uV (crosspair_n_latch_w1_nf2) | ss, 1.32 V, 125 C |
+| mirror_ratio | -1 to 1 % | 0.117 % (mirror_n_w0p5_nf2_x4) | ff, 1.32 V, -40 C |
+
+The two cross-coupled pairs with their gates brought out are mirror-symmetric once A and B are
+exchanged, and their extracted offset stays at the 0.6 nV step of the bisection. The latch is not
+exactly symmetric, because its cross wiring must cross itself. DB drops to its landing in Metal3
+where DA drops in Metal2, which leaves 0.02 fF more to the bulk on DB and 286 to 326 uV of offset
+over the 21 corners.
+
+The same commit passes `make lvs-klayout` (15 of 15 cells match in the kit's KLayout LVS),
+`make ring-check` (the three guard rings closed around every gate of their type, and no ring in the
+other twelve cells) and `make rule-check` (LU.b and the wide-line spacing rules hold in all 15).
+
+## Not cut yet
+
+Passing the gate does not cut the release. The library repair of the dummies (a geometric check
+of every dummy, and the guard ring in one file) lands before Release 1 is cut, and no release is
+cut while signoff/pending holds a row, which it does for the comparators and the filter.
