@@ -85,8 +85,9 @@ four feasibility probes of the comparator in the kit.
        checks/lvs_klayout.py therefore hands the kit a copy of our netlist in its own form, with kit
        MOS calls as M cards and exactly those devices left out whose four terminals share one net.
        Signoff's netgen drops shorted dummies on both sides and reads our netlist as written.
-     - ``make lvs-klayout`` matches all fifteen primitive cases, thirteen of them with end dummies;
-       tests/test_lvs_klayout.py runs the kit on mosarray_p_abba_w1_nf4 with the merged netlist, and
+     - ``make lvs-klayout`` matches all fifteen primitive cases. Seven of them have island dummies,
+       which both sides leave out. The six pairs have edge dummies, which carry the row's outer net
+       on both diffusions and are therefore kept and compared. tests/test_lvs_klayout.py runs the kit on mosarray_p_abba_w1_nf4 with the merged netlist, and
        ``signoff run signoff/primitives.toml`` matches all fifteen in its lvs check.
    * - R6
      - serious

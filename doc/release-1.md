@@ -9,8 +9,8 @@ benches at all 21 crossings of the ranges, and plants the fault ring_gap.
 
 ## Verdict
 
-The release run on commit 32b1f8b ended in `SIGNOFF PASS primitives-full`, with no row out of reach
-and nothing in signoff/pending under primitives or primitives-full. It took 58 s on six cores
+The release run on commit 88d1525 ended in `SIGNOFF PASS primitives-full`, with no row out of reach
+and nothing in signoff/pending under primitives or primitives-full. It took 57 s on six cores
 (`taskset -c 2-7`).
 
 | Check | Result |
@@ -25,15 +25,17 @@ and nothing in signoff/pending under primitives or primitives-full. It took 58 s
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | mosarray_current | -0.5 to 5 % | 4.37 % (mosarray_n_w2_nf12) | ff, 1.32 V, -40 C |
-| diffpair_offset | -100 to 100 uV | -21.3 uV (diffpair_n_w0p75_nf8) | ff, 1.32 V, -40 C |
-| crosspair_offset | -500 to 500 uV | 325.5 uV (crosspair_n_latch_w1_nf2) | ss, 1.32 V, 125 C |
+| diffpair_offset | -100 to 100 uV | -14.1 uV (diffpair_n_w0p75_nf8) | ff, 1.32 V, -40 C |
+| crosspair_offset | -500 to 500 uV | 196.9 uV (crosspair_n_latch_w1_nf2) | ss, 1.32 V, 125 C |
 | mirror_ratio | -1 to 1 % | 0.117 % (mirror_n_w0p5_nf2_x4) | ff, 1.32 V, -40 C |
 
-The two cross-coupled pairs with their gates brought out are mirror-symmetric once A and B are
-exchanged, and their extracted offset stays at the 0.6 nV step of the bisection. The latch is not
-exactly symmetric, because its cross wiring must cross itself. DB drops to its landing in Metal3
-where DA drops in Metal2, which leaves 0.02 fF more to the bulk on DB and 286 to 326 uV of offset
-over the 21 corners.
+The two cross-coupled pairs with their gates brought out are drawn mirror-symmetric once A and B
+are exchanged, and their wiring capacitances extract equal. They still show -20.9 to 18.4 uV over
+the 21 corners, because Magic gives the outer diffusion of one edge dummy to its drain and of the
+other to neither terminal, so DA and DB carry different junction areas in the extracted netlist.
+The latch is not exactly symmetric, because its cross wiring must cross itself. DB drops to its
+landing in Metal3 where DA drops in Metal2, which leaves 0.02 fF more to the bulk on DB and 136 to
+197 uV of offset over the 21 corners.
 
 The same commit passes `make lvs-klayout` (15 of 15 cells match in the kit's KLayout LVS),
 `make ring-check` (the three guard rings closed around every gate of their type, and no ring in the
