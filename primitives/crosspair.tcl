@@ -53,7 +53,8 @@ namespace eval crosspair {
     # swapped, joined at the risers only, and both landings carry one Metal2 and Metal3 pad, so
     # that each net has the same metal but for DB's short Metal3 drop: the mirror image of the
     # cell is the cell with A and B and the two levels exchanged. With one level and bare
-    # landings, the Metal3 route drew 0.08 fF more to the bulk and the latch 680 uV of offset.
+    # landings, the Metal3 route drew 0.08 fF more to the bulk and the latch 680 uV of offset
+    # (signoff extract and the crosspair deck at tt, not kept).
     proc cross_wiring {pins} {
         set margin 0.02
         lassign [dict get $pins GA] ga_x0 ga_y0 ga_x1 ga_y1

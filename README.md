@@ -112,9 +112,9 @@ because its cross wiring is drawn for that row.
 Straps and tracks whose nets lie side by side share one height, so the two halves of a pair such
 as AB are mirror images. Rows of a multi-row pattern are stacked the same way up, each with its own
 dummies and tap rail, and the second row lists its devices in reverse so that A and B swap heights.
-The latch wiring crosses twice, DA in Metal2 under DB in Metal3 and then the other way round,
-because one crossing left the Metal3 side with 0.08 fF more to the bulk and the latch with 680 uV
-of offset.
+The latch wiring crosses twice, DA in Metal2 under DB in Metal3 and then the other way round.
+With one crossing, the Metal3 side had 0.08 fF more to the bulk and the latch 680 uV of offset, in
+an extraction by `signoff extract` run through the crosspair deck at tt that was not kept.
 
 Every port is labelled on metal in the cell. Rules the generators use are kept in
 `primitives/rules.tcl`, each with its section of the SG13G2 Layout Rules.
