@@ -256,7 +256,6 @@ namespace eval mosarray {
     # lowest slot free of conflict, so nets side by side (the A and B halves of AB) share one.
     proc slots {nets extents space} {
         set slots {}
-        set taken {}
         foreach net $nets {
             lassign [dict get $extents $net] x0 x1
             set slot 0
@@ -399,7 +398,7 @@ namespace eval mosarray {
         set track_space [expr {$strap_w > $rules::m2_wide ? $rules::m2_wide_space : $rules::m2_space}]
         set track_slot [slots $tracks $track_reach [expr {$track_space + $margin}]]
         set track_pitch [expr {$strap_w + $track_space}]
-        set track_count [expr {[llength $tracks] ? max(0, [tcl::mathfunc::max {*}[dict values $track_slot]] + 1) : 0}]
+        set track_count [expr {[llength $tracks] ? [tcl::mathfunc::max {*}[dict values $track_slot]] + 1 : 0}]
         set first_top [expr {$strip_top - $rules::v1_m1_endcap}]
         set track_y {}
         foreach net $tracks {
@@ -459,22 +458,11 @@ namespace eval mosarray {
                 lassign $gate device gx
                 set centre [expr {$gx + $l / 2.0}]
                 if {$dummy} {
-                    set pc_bottom [expr {$dummy_pc_top - $cnt}]
-                    lappend shapes [draw::rect poly $gx $dummy_pad_bottom [expr {$gx + $l}] \
-                                        [expr {$w + $rules::gat_endcap}]]
-                    lappend shapes [draw::rect poly [expr {$centre - $pad_half}] $dummy_pad_bottom \
-                                        [expr {$centre + $pad_half}] [expr {$dummy_pc_top + $rules::cnt_gat_enc}]]
-                    lappend shapes [draw::rect pc [expr {$centre - $cnt / 2.0}] $pc_bottom \
-                                        [expr {$centre + $cnt / 2.0}] $dummy_pc_top]
+                    lappend shapes {*}[bulk_gate $gx $l $w $pad_half $dummy_pc_top]
                     continue
                 }
                 if {$device eq "="} {
-                    lappend shapes [draw::rect poly $gx $edge_poly_bottom [expr {$gx + $l}] \
-                                        [expr {$w + $rules::gat_endcap}]]
-                    lappend shapes [draw::rect poly [expr {$centre - $pad_half}] $edge_poly_bottom \
-                                        [expr {$centre + $pad_half}] [expr {$edge_pc_top + $rules::cnt_gat_enc}]]
-                    lappend shapes [draw::rect pc [expr {$centre - $cnt / 2.0}] $edge_pc_bottom \
-                                        [expr {$centre + $cnt / 2.0}] $edge_pc_top]
+                    lappend shapes {*}[bulk_gate $gx $l $w $pad_half $edge_pc_top]
                     lappend shapes [draw::rect m1 [expr {$centre - $cnt / 2.0}] [expr {$rail_top - $m1_inset - 0.05}] \
                                         [expr {$centre + $cnt / 2.0}] [expr {$edge_pc_top + $rules::m1_cnt_endcap}]]
                     continue
@@ -539,11 +527,28 @@ namespace eval mosarray {
                     xmin $xmin xmax $xmax]
     }
 
+    # dummy gate on the bulk net: the finger, and its contact below the diffusion with its top at pc_top
+    proc bulk_gate {gx l w pad_half pc_top} {
+        set cnt $rules::cnt_width
+        set centre [expr {$gx + $l / 2.0}]
+        set pad_bottom [expr {$pc_top - $cnt - $rules::cnt_gat_enc}]
+        return [list [draw::rect poly $gx $pad_bottom [expr {$gx + $l}] [expr {$w + $rules::gat_endcap}]] \
+                     [draw::rect poly [expr {$centre - $pad_half}] $pad_bottom \
+                          [expr {$centre + $pad_half}] [expr {$pc_top + $rules::cnt_gat_enc}]] \
+                     [draw::rect pc [expr {$centre - $cnt / 2.0}] [expr {$pc_top - $cnt}] \
+                          [expr {$centre + $cnt / 2.0}] $pc_top]]
+    }
+
+    proc shift_rect {rect dy} {
+        if {![llength $rect]} { return {} }
+        lassign $rect x0 y0 x1 y1
+        return [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
+    }
+
     proc shift_rects {rects dy} {
         set moved {}
         dict for {net rect} $rects {
-            lassign $rect x0 y0 x1 y1
-            dict set moved $net [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
+            dict set moved $net [shift_rect $rect $dy]
         }
         return $moved
     }
@@ -571,11 +576,8 @@ namespace eval mosarray {
                 foreach key {straps tracks} {
                     dict set built $key [shift_rects [dict get $built $key] $dy]
                 }
-                lassign [dict get $built rail] x0 y0 x1 y1
-                dict set built rail [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
-                if {[llength [dict get $built well]]} {
-                    lassign [dict get $built well] x0 y0 x1 y1
-                    dict set built well [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
+                foreach key {rail well} {
+                    dict set built $key [shift_rect [dict get $built $key] $dy]
                 }
             }
             set top [lindex [draw::bbox [dict get $built shapes]] 3]
@@ -654,7 +656,11 @@ namespace eval mosarray {
             # side by side about the middle of the rows
             set shared {}
             foreach net [sd_nets $p] {
-                if {![dict exists $sides $net]} { lappend shared $net }
+                set count 0
+                foreach built $rows {
+                    if {[dict exists [dict get $built tracks] $net]} { incr count }
+                }
+                if {![dict exists $sides $net] && $count > 1} { lappend shared $net }
             }
             set pitch [expr {$rules::m3_width + $rules::m3_space + 2 * $margin}]
             set middle [expr {([dict get [lindex $rows 0] xmin] + [dict get [lindex $rows 0] xmax]) / 2.0}]
@@ -689,16 +695,23 @@ namespace eval mosarray {
             set shapes [linsert $shapes 0 [draw::rect nwell {*}[draw::bbox $wells]]]
         }
 
-        # pins on the first row
-        set first [lindex $rows 0]
+        # each pin on the first row that holds its net, on the track before the strap
         foreach net [ports $p] {
             if {$net eq [dict get $p bulk]} {
-                lappend shapes [draw::pin $net m1 {*}[dict get $first rail]]
-            } elseif {[dict exists [dict get $first tracks] $net]} {
-                lappend shapes [draw::pin $net m2 {*}[dict get $first tracks $net]]
-            } else {
-                lappend shapes [draw::pin $net m1 {*}[dict get $first straps $net]]
+                lappend shapes [draw::pin $net m1 {*}[dict get [lindex $rows 0] rail]]
+                continue
             }
+            set pin {}
+            foreach key {tracks straps} layer {m2 m1} {
+                foreach built $rows {
+                    if {[dict exists [dict get $built $key] $net]} {
+                        set pin [draw::pin $net $layer {*}[dict get $built $key $net]]
+                        break
+                    }
+                }
+                if {[llength $pin]} break
+            }
+            lappend shapes $pin
         }
         return $shapes
     }

@@ -1,5 +1,6 @@
 """Generator logic outside Magic: parameters, islands, ports and netlists."""
 import subprocess
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -358,3 +359,23 @@ def test_latch_wiring_mirrors_onto_itself_but_for_the_metal3_drop(tmp_path):
         shift = high - low if y0 < high - 1e-9 else low - high
         exchanged.append((layer, x0, y0 + shift, x1, y1 + shift))
     assert unmatched(joins, exchanged) == []
+
+
+# every case is a cell of the sign-off configurations, and every cell a case
+def test_signoff_cells_are_the_cases():
+    library = tomllib.loads((ROOT / "signoff" / "primitives-library.toml").read_text())["library"]
+    cases = sorted(path.stem for path in (ROOT / "tests" / "cases" / "primitives").glob("*.tcl"))
+    assert sorted(library["cells"]) == cases
+
+
+def test_net_of_the_second_row_only_gets_its_pin_there(tmp_path):
+    params = "type nmos pattern A/B dummies 0 devices {A {nf 1 d DA g G s S} B {nf 1 d DB g G s S}}"
+    out = tcl_ok(f"foreach shape [mosarray::layout [mosarray::params {{{params}}}]] {{ puts $shape }}",
+                 tmp_path)
+    drawn = [line.split() for line in out.splitlines()]
+    pins = {shape[1]: shape[2:] for shape in drawn if shape[0] == "pin"}
+    assert sorted(pins) == ["B", "DA", "DB", "G", "S"]
+    tracks = [shape for shape in drawn if shape[:2] == ["rect", "m2"]]
+    da_top, db_bottom = float(pins["DA"][4]), float(pins["DB"][2])
+    assert pins["DB"][0] == "m2" and db_bottom > da_top
+    assert any(shape[2:] == pins["DB"][1:] for shape in tracks)
