@@ -186,12 +186,14 @@ committed sizes alone, and `size.tcl probe` the latch expressions.
 
 - A MOS array refuses a gate on the bulk net, and at most one gate net a side may need a riser.
 - The latch wiring is not exactly mirror-symmetric, because DB drops to its landing in Metal3 where
-  DA drops in Metal2. It leaves DB with 0.02 fF more to the bulk, and the latch case with 136 to
-  197 uV of offset after extraction over the release run (doc/release-1.md), against a limit of
-  500 uV.
+  DA drops in Metal2. It leaves DB with 0.02 fF more to the bulk (0.447 against 0.427 fF in
+  `signoff extract signoff/primitives.toml crosspair_n_latch_w1_nf2` on b856a2d), and the latch case
+  with 136 to 197 uV of offset after extraction over the release run (doc/release-1.md), against a
+  limit of 500 uV.
 - Magic assigns the outer diffusion of an edge dummy, whose drain and source are one net, to one
   terminal or to none depending on the side, so the extracted junction areas of DA and DB differ in
-  a mirror-symmetric pair. The gates-out cross-coupled pairs read up to 21 uV from this alone.
+  a mirror-symmetric pair. The gates-out cross-coupled pairs, whose wiring capacitances extract
+  equal, read up to 21 uV from this alone over the release run.
 - The kit's models carry no stress terms, so no bench shows what the edge dummies of the pairs
   do on silicon.
 - The ring check holds each ring to every gate of its type in the cell, so two rings of one kind

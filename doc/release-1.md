@@ -29,13 +29,14 @@ and nothing in signoff/pending under primitives or primitives-full. It took 57 s
 | crosspair_offset | -500 to 500 uV | 196.9 uV (crosspair_n_latch_w1_nf2) | ss, 1.32 V, 125 C |
 | mirror_ratio | -1 to 1 % | 0.117 % (mirror_n_w0p5_nf2_x4) | ff, 1.32 V, -40 C |
 
-The two cross-coupled pairs with their gates brought out are drawn mirror-symmetric once A and B
-are exchanged, and their wiring capacitances extract equal. They still show -20.9 to 18.4 uV over
-the 21 corners, because Magic gives the outer diffusion of one edge dummy to its drain and of the
-other to neither terminal, so DA and DB carry different junction areas in the extracted netlist.
-The latch is not exactly symmetric, because its cross wiring must cross itself. DB drops to its
-landing in Metal3 where DA drops in Metal2, which leaves 0.02 fF more to the bulk on DB and 136 to
-197 uV of offset over the 21 corners.
+The two cross-coupled pairs with their gates brought out are drawn mirror-symmetric once A and B are
+exchanged, and their wiring capacitances extract equal (`signoff extract signoff/primitives.toml` of
+both cells on b856a2d, whose geometry is that of 88d1525). They still show -20.9 to 18.4 uV over the
+21 corners, because Magic gives the outer diffusion of one edge dummy to its drain and of the other
+to neither terminal, so DA and DB carry different junction areas in the extracted netlist. The latch
+is not exactly symmetric, because its cross wiring must cross itself. DB drops to its landing in
+Metal3 where DA drops in Metal2, which leaves 0.02 fF more to the bulk on DB (0.447 against 0.427 fF
+in the same extraction) and 136 to 197 uV of offset over the 21 corners.
 
 The same commit passes `make lvs-klayout` (15 of 15 cells match in the kit's KLayout LVS),
 `make ring-check` (the three guard rings closed around every gate of their type, and no ring in the
