@@ -16,7 +16,7 @@ PRIM := build/primitives
 # Each case has its own Magic process and folder. A ring case waits for the cell it encloses.
 inner_of = $(shell sed -n 's/^inner  *//p' $(CASE_DIR)/$(1).tcl)
 
-.PHONY: all primitives blocks benches sizing lvs-klayout ring-check rule-check pytest signoff release test clean
+.PHONY: all primitives blocks benches sizing lvs-klayout ring-check dummy-check rule-check pytest signoff release test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -83,6 +83,13 @@ ring-check: primitives
 	    $(PYTHON) checks/ring_check.py $(PRIM)/$$cell/$$cell.gds --cell $$cell --rings $$rings || failed=1; \
 	done; exit $$failed
 
+# Every dummy at its place, of its size and on its nets, against the cell's netlist and case
+dummy-check: primitives
+	@failed=0; for cell in $(CELLS); do \
+	    $(PYTHON) checks/dummy_check.py $(PRIM)/$$cell/$$cell.gds --netlist $(PRIM)/primitives.spice \
+	        --case $(CASE_DIR)/$$cell.tcl || failed=1; \
+	done; exit $$failed
+
 # LU.b and the wide-line spacing rules, measured by our own script on every cell
 rule-check: primitives
 	$(PYTHON) checks/rule_check.py $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).gds)
@@ -102,6 +109,7 @@ test: primitives blocks benches
 	$(MAKE) pytest
 	$(MAKE) lvs-klayout
 	$(MAKE) ring-check
+	$(MAKE) dummy-check
 	$(MAKE) rule-check
 	$(MAKE) signoff
 

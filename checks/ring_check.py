@@ -7,16 +7,13 @@ import sys
 
 import klayout.db as kdb
 
-# Drawing layers, named as in the kit's layers_definitions.lvs
-ACTIV_DRW = (1, 0)
-GATPOLY_DRW = (5, 0)
-METAL1_DRW = (8, 0)
-PSD_DRW = (14, 0)
-NWELL_DRW = (31, 0)
+import kit_layers
+
+LAYERS = ("activ_drw", "gatpoly_drw", "metal1_drw", "psd_drw", "nwell_drw")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-GATE_TYPE = {"ptap": "nmos", "ntap": "pmos"}
+GATE_TYPE = {"ptap": "nmos", "nwell": "pmos"}
 
 
 class CheckError(Exception):
@@ -75,7 +72,7 @@ def tap_kind(diffusion, psd_drw, nwell_drw):
     if (diffusion - psd_drw).is_empty() and (diffusion & nwell_drw).is_empty():
         return "ptap"
     if (diffusion - nwell_drw).is_empty() and (diffusion & psd_drw).is_empty():
-        return "ntap"
+        return "nwell"
     return None
 
 
@@ -159,15 +156,12 @@ def judge_ring(index, kind, ring, metal1_drw, gates, dbu):
     return line, failures
 
 
-def check(path, cell_name, expected_rings):
+def check(path, cell_name, expected_rings, layers):
     layout, cell = load_top_cell(path, cell_name)
     dbu = layout.dbu
 
-    activ_drw = flat_region(layout, cell, ACTIV_DRW)
-    gatpoly_drw = flat_region(layout, cell, GATPOLY_DRW)
-    metal1_drw = flat_region(layout, cell, METAL1_DRW)
-    psd_drw = flat_region(layout, cell, PSD_DRW)
-    nwell_drw = flat_region(layout, cell, NWELL_DRW)
+    activ_drw, gatpoly_drw, metal1_drw, psd_drw, nwell_drw = (
+        flat_region(layout, cell, layers[name]) for name in LAYERS)
     if activ_drw.is_empty():
         raise CheckError("no Activ in cell %s" % cell.name)
 
@@ -212,8 +206,9 @@ def main(argv=None):
     try:
         if args.rings < 0:
             raise CheckError("--rings must not be negative")
-        lines, failures = check(args.gds, args.cell, args.rings)
-    except CheckError as error:
+        layers = kit_layers.pick(kit_layers.load(), LAYERS)
+        lines, failures = check(args.gds, args.cell, args.rings, layers)
+    except (CheckError, kit_layers.LayerError) as error:
         lines, failures = [], [str(error)]
 
     for line in lines:

@@ -5,15 +5,14 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-KITS = ("ihp-sg13g2",)
+import kit_layers
+
 RULE_VALUES = Path("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
-LAYER_NAMES = Path("libs.tech", "klayout", "tech", "lvs", "rule_decks", "layers_definitions.lvs")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 GDS_ENDLIB = 0x04
@@ -41,30 +40,22 @@ class CheckError(Exception):
 
 # Kit facts
 def load_kit(name):
-    if name not in KITS:
-        raise CheckError("unknown kit %s (known: %s)" % (name, ", ".join(KITS)))
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-    root = Path(pdk_root) / name
+    try:
+        root = kit_layers.kit_folder(name)
+        layers = kit_layers.pick(kit_layers.load(name), LAYERS)
+    except kit_layers.LayerError as error:
+        raise CheckError(str(error))
 
     try:
         rules = json.loads((root / RULE_VALUES).read_text())["drc_rules"]
-        layer_text = (root / LAYER_NAMES).read_text()
     except (OSError, ValueError, KeyError) as error:
-        raise CheckError("cannot read the kit's rule values and layers (%s)" % error)
+        raise CheckError("cannot read the kit's rule values (%s)" % error)
 
     keys = ["LU_b"] + [key + suffix for key in {rule[3] for rule in SPACE_RULES}
                        for suffix in ("", "_w", "_cr")]
     missing = [key for key in keys if not isinstance(rules.get(key), (int, float))]
     if missing:
         raise CheckError("kit rule values lack %s" % ", ".join(sorted(missing)))
-
-    pattern = re.compile(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.MULTILINE)
-    layers = {match[0]: (int(match[1]), int(match[2])) for match in pattern.findall(layer_text)}
-    missing = [layer for layer in LAYERS if layer not in layers]
-    if missing:
-        raise CheckError("kit layer definitions lack %s" % ", ".join(missing))
     return {key: float(rules[key]) for key in keys}, layers
 
 

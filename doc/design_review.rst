@@ -224,6 +224,31 @@ four feasibility probes of the comparator in the kit.
        not in the cell for the reasons its record gives. Open until the first extraction, which
        will set the allowance net by net.
 
+Dummies
+-------
+
+The library repair issue reports forty random layout mutations of the six cells built at d524f2c,
+run through the sign-off DRC and LVS, ``make lvs-klayout`` and the ring check, of which 36 were
+caught. A dummy gate of mosarray_p_abba_w1_nf4 shortened from 0.15 um to 0.13 um then passed every
+check, because both LVS flows drop devices whose four terminals share one net and DRC sees a dummy
+only when it breaks a spacing rule.
+
+``make dummy-check`` (checks/dummy_check.py) closes that hole. For every cell it takes each dummy
+and its W and L from the cell's netlist and the rows from the generator's case, and requires the
+outer gate at each end of every row to have exactly that size, to sit where the generator places
+it (one contact column from the diffusion end, and from the next gate on the same diffusion for an
+edge dummy or at Act.b on its own diffusion for an island dummy) and to have gate, both diffusions
+and well or substrate on the nets the netlist gives. tests/test_dummy_check.py breaks one dummy at
+a time in copies of built cells (shortened by 5 nm at the least length, narrowed, deleted with its
+contacts, moved, rewired to a signal net, left floating, one gate too many) and each must fail.
+The fault dummy_short draws the left island dummy of every row 0.02 um short (0.15 to 0.13 um in
+mosarray_p_abba_w1_nf4), and ``signoff run signoff/primitives.toml`` must see the check fail on
+it at every landing.
+
+The check sees geometry and connections only. The stress and etch effects that dummies are drawn
+for are not in the kit's models (their LOD parameters are zero), so no run here shows what a dummy
+is worth on silicon.
+
 Open findings
 -------------
 

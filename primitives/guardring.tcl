@@ -2,6 +2,7 @@
 
 namespace eval guardring {
     variable defaults {kind ptap width 0.40 space 0.50 net B}
+    variable ring_kind {nmos ptap pmos nwell}
 
     proc params {user} {
         variable defaults
@@ -76,6 +77,51 @@ namespace eval guardring {
 
         lappend shapes [draw::pin [dict get $p net] m1 [expr {$ox0 + $m1}] [expr {$oy0 + $m1}] [expr {$ox1 - $m1}] [expr {$iy0 - $m1}]]
         return $shapes
+    }
+
+    # Builds the ring case in the open Magic cell around the inner case, whose cell must
+    # already be built in a sibling folder named after it. The inner cell is placed at its
+    # own origin, and its pins are repeated on the same metal in the top cell, where sign-off
+    # looks for every port.
+    proc build {cell user inner_user inner} {
+        variable ring_kind
+        set p [params $user]
+        set generator [library::generator $inner_user]
+        if {$generator eq "guardring"} {
+            error "guardring: cannot enclose another ring ($inner)"
+        }
+        set inner_p [${generator}::params $inner_user]
+        set type [dict get $inner_p type]
+        if {[dict get $ring_kind $type] ne [dict get $p kind]} {
+            error "guardring: a [dict get $p kind] ring does not belong around $type"
+        }
+        set inner_shapes [${generator}::layout $inner_p]
+        set inner_ports [${generator}::ports $inner_p]
+
+        # inner cell
+        addpath [file join [file dirname [pwd]] $inner]
+        box 0 0 0 0
+        getcell $inner child 0 0 parent 0 0
+
+        # ring and ports
+        set shapes [layout $p [draw::bbox $inner_shapes]]
+        set pins {}
+        foreach shape $inner_shapes {
+            if {[lindex $shape 0] ne "pin"} continue
+            lassign $shape kind name layer x0 y0 x1 y1
+            lappend shapes [draw::rect $layer $x0 $y0 $x1 $y1]
+            lappend pins $shape
+        }
+        set ports $inner_ports
+        foreach shape $shapes {
+            if {[lindex $shape 0] eq "pin" && [lindex $shape 1] ni $ports} {
+                lappend pins $shape
+                lappend ports [lindex $shape 1]
+            }
+        }
+        draw::paint_shapes $shapes
+        draw::label_pins $pins
+        return [netlist $cell $ports $inner $inner_ports]
     }
 
     # The ring has no devices: the cell is the enclosed cell with the ring net tied to its bulk.

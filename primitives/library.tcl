@@ -2,6 +2,15 @@
 
 namespace eval library {
     variable generators {mosarray diffpair crosspair mirror guardring}
+
+    proc generator {params} {
+        variable generators
+        set generator [dict get $params generator]
+        if {$generator ni $generators} {
+            error "unknown generator $generator"
+        }
+        return $generator
+    }
 }
 
 apply {{here} {

@@ -1,4 +1,6 @@
-# SG13G2 rules used by the generators, in um, each with its section of the SG13G2 Layout Rules
+# SG13G2 rules used by the generators, in um (areas in um2), each with its section of the SG13G2 Layout Rules
+# The rule name after ;# (with run or width for the run or width above which the rule applies) is
+# how tests/test_rules.py finds each value in the kit's own table.
 
 namespace eval rules {
     # 5.1 NWell
@@ -26,7 +28,7 @@ namespace eval rules {
     variable m1_cnt_endcap    0.05 ;# M1.c1
     variable m1_area          0.09 ;# M1.d
     variable m1_wide_space    0.22 ;# M1.e
-    variable m1_wide_run      1.0 ;# M1.e, parallel run above which M1.e applies
+    variable m1_wide_run      1.0 ;# M1.e run
 
     # 5.17 Metal2
     variable m2_width         0.20 ;# M2.a
@@ -35,7 +37,7 @@ namespace eval rules {
     variable m2_v1_endcap     0.05 ;# M2.c1
     variable m2_area          0.144 ;# M2.d
     variable m2_wide_space    0.24 ;# M2.e
-    variable m2_wide          0.39 ;# M2.e, width above which M2.e applies
+    variable m2_wide          0.39 ;# M2.e width
 
     # 5.17 Metal3, the same Metal(n) rules as Metal2
     variable m3_width         0.20 ;# M3.a

@@ -6,11 +6,17 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-ACTIV, NSD, METAL1, METAL2, METAL3 = (1, 0), (7, 0), (8, 0), (10, 0), (30, 0)
-PSD, IND, NWELL, METAL4, METAL5, TOPMETAL2 = (14, 0), (27, 0), (31, 0), (50, 0), (67, 0), (134, 0)
+# Run as a script, this file finds kit_layers beside the checks.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "checks"))
+import kit_layers  # noqa: E402
 
-METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4,
-          "Metal5": METAL5, "TopMetal2": TOPMETAL2}
+LAYER_NAMES = ("activ_drw", "nsd_drw", "psd_drw", "ind_drw", "nwell_drw")
+METAL_NAMES = {"Metal1": "metal1_drw", "Metal2": "metal2_drw", "Metal3": "metal3_drw", "Metal4": "metal4_drw",
+               "Metal5": "metal5_drw", "TopMetal2": "topmetal2_drw"}
+KIT = kit_layers.pick(kit_layers.load(), LAYER_NAMES + tuple(METAL_NAMES.values()))
+
+ACTIV, NSD, PSD, IND, NWELL = (KIT[name] for name in LAYER_NAMES)
+METALS = {metal: KIT[name] for metal, name in METAL_NAMES.items()}
 
 # Narrow partner of a wide line, at least the layer's minimum width
 NARROW = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal2": 2.0}

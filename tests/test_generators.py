@@ -1,9 +1,13 @@
-"""Generator logic outside Magic: parameters, islands, ports and netlists."""
+"""Generator logic: parameters, islands, ports and netlists, and guard rings built in Magic."""
+import os
 import subprocess
+import sys
 import tomllib
 from collections import Counter
 from pathlib import Path
 
+import klayout.db as kdb
+import kit_layers
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -379,3 +383,94 @@ def test_net_of_the_second_row_only_gets_its_pin_there(tmp_path):
     da_top, db_bottom = float(pins["DA"][4]), float(pins["DB"][2])
     assert pins["DB"][0] == "m2" and db_bottom > da_top
     assert any(shape[2:] == pins["DB"][1:] for shape in tracks)
+
+
+# guard ring around another generator's case
+def ring_case(folder, inner, ring_kind, net="B"):
+    """Ring case guardring_test around a copy of the inner case, both in folder."""
+    folder.mkdir(exist_ok=True)
+    (folder / f"{inner}.tcl").write_text((CASES / f"{inner}.tcl").read_text())
+    (folder / "guardring_test.tcl").write_text(f"generator guardring\nkind {ring_kind}\ninner {inner}\nnet {net}\n")
+    return folder
+
+
+# The ring case wants its inner cell built first in a sibling folder, as make does.
+def magic_build(cases, build, cell):
+    folder = build / cell
+    folder.mkdir(parents=True)
+    magicrc = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
+    env = dict(os.environ, CASE=str(cases / f"{cell}.tcl"), CASES=str(cases))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc),
+                           str(ROOT / "primitives" / "build.tcl")],
+                          cwd=folder, env=env, capture_output=True, text=True, timeout=120)
+
+
+def labels(layout, cell):
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.add((shape.text_string, (info.layer, info.datatype), shape.text_pos.x, shape.text_pos.y))
+    return found
+
+
+@pytest.mark.parametrize("inner, ring_kind, net", [
+    ("diffpair_n_w2_nf4", "ptap", "B"),
+    ("mirror_p_w1_nf2_x2", "nwell", "SUB"),
+])
+def test_ring_encloses_another_generator(tmp_path, inner, ring_kind, net):
+    cases = ring_case(tmp_path / "cases", inner, ring_kind, net)
+    build = tmp_path / "build"
+    for cell in (inner, "guardring_test"):
+        result = magic_build(cases, build, cell)
+        assert result.returncode == 0, result.stderr[-2000:]
+
+    inner_ports = PORTS[kind(case_params(inner))]
+    ports = inner_ports + ([] if net in inner_ports else [net])
+    lines = (build / "guardring_test" / "guardring_test.spice").read_text().splitlines()
+    assert lines[1].split() == [".subckt", "guardring_test", *ports]
+    assert lines[2].split() == ["X0", *inner_ports, inner]
+
+    gds = build / "guardring_test" / "guardring_test.gds"
+    check = subprocess.run([sys.executable, str(ROOT / "checks" / "ring_check.py"), str(gds), "--rings", "1"],
+                           capture_output=True, text=True, timeout=60)
+    assert check.returncode == 0, check.stdout + check.stderr
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell("guardring_test")
+    assert [(instance.cell.name, str(instance.trans)) for instance in top.each_inst()] == [(inner, "r0 0,0")]
+
+    # every inner pin again in the top cell, the ring net on Metal1 below the inner cell
+    inner_labels = labels(layout, layout.cell(inner))
+    top_labels = labels(layout, top)
+    assert inner_labels <= top_labels
+    added = top_labels - inner_labels
+    if net == "B":
+        assert added == set()
+    else:
+        [(name, layer, x, y)] = added
+        assert (name, layer) == (net, kit_layers.load()["metal1_text"])
+        assert y < layout.cell(inner).bbox().bottom
+
+
+@pytest.mark.parametrize("inner, ring_kind, message", [
+    ("mosarray_n_w1_nf2", "nwell", "a nwell ring does not belong around nmos"),
+    ("diffpair_p_w1_nf4", "ptap", "a ptap ring does not belong around pmos"),
+    ("guardring_ptap_n_w1_nf2", "ptap", "cannot enclose another ring (guardring_ptap_n_w1_nf2)"),
+])
+def test_ring_refuses_what_it_cannot_enclose(tmp_path, inner, ring_kind, message):
+    script = (f"guardring::build cell {{kind {ring_kind} inner {inner}}} "
+              f"[read_case {CASES / inner}.tcl] {inner}")
+    code, out, err = tcl(script, tmp_path)
+    assert code != 0
+    assert f"guardring: {message}" in err
+
+
+def test_build_stops_on_a_wrong_ring_kind(tmp_path):
+    cases = ring_case(tmp_path / "cases", "mosarray_n_w1_nf2", "nwell")
+    result = magic_build(cases, tmp_path / "build", "guardring_test")
+    assert result.returncode != 0
+    assert "build failed: guardring: a nwell ring does not belong around nmos" in result.stderr
+    assert not (tmp_path / "build" / "guardring_test" / "guardring_test.gds").exists()

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
+import kit_layers
 import pytest
 
 SCRIPT = Path(__file__).resolve().parent.parent / "checks" / "ring_check.py"
@@ -13,7 +14,8 @@ spec = importlib.util.spec_from_file_location("ring_check", SCRIPT)
 ring_check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ring_check)
 
-ACTIV, GATPOLY, CONT, NSD, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0), (31, 0)
+NAMES = ("activ_drw", "gatpoly_drw", "cont_drw", "nsd_drw", "metal1_drw", "psd_drw", "nwell_drw")
+ACTIV, GATPOLY, CONT, NSD, METAL1, PSD, NWELL = kit_layers.pick(kit_layers.load(), NAMES).values()
 
 # Ring hole used by most cases, in um
 HOLE = (0.0, 0.0, 10.0, 10.0)
@@ -83,9 +85,9 @@ def judge(capsys, path, *options):
     return code, capsys.readouterr().out.strip().splitlines()
 
 
-def run_script(*arguments):
+def run_script(*arguments, env=None):
     result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, timeout=30)
+                            capture_output=True, text=True, timeout=30, env=env)
     return result.returncode, result.stdout.strip().splitlines()
 
 
@@ -103,9 +105,10 @@ def test_ptap_ring_around_nmos_passes(tmp_path, capsys):
 def test_nwell_ring_around_pmos_passes(tmp_path, capsys):
     well = [(NWELL, (-1.0, -1.0, 11.0, 11.0))]
     strip = [(ACTIV, (2, 1, 6, 1.3)), (NSD, (1.97, 0.97, 6.03, 1.33))]
-    gds = write(tmp_path / "ntap.gds", well + ring("ntap"), pmos(2, 3) + strip)
+    gds = write(tmp_path / "nwell.gds", well + ring("nwell"), pmos(2, 3) + strip)
     code, lines = judge(capsys, gds, "--rings", "1")
     assert code == 0, lines
+    assert lines[-2].startswith("ring 1: nwell at ")
     assert "pmos gates inside 1/1" in lines[-2]
 
 
@@ -166,7 +169,7 @@ def test_gate_at_hole_edge(tmp_path, capsys, overlap, passes):
 
 def test_pmos_outside_nwell_ring_fails(tmp_path, capsys):
     well = [(NWELL, (-1.0, -1.0, 16.0, 11.0))]
-    gds = write(tmp_path / "pout.gds", well + ring("ntap") + pmos(2, 3) + pmos(13, 3))
+    gds = write(tmp_path / "pout.gds", well + ring("nwell") + pmos(2, 3) + pmos(13, 3))
     code, lines = judge(capsys, gds, "--rings", "1")
     assert code == 1
     assert "1 of 2 pmos gates outside the hole, worst 3.565 um" in lines[-1]
@@ -211,6 +214,21 @@ def test_garbled_file_fails(tmp_path, header):
     code, lines = run_script(gds, "--rings", "0")
     assert code == 1
     assert lines[-1].startswith("ring_check: FAIL %s: " % gds)
+
+
+@pytest.mark.parametrize("kit_root, message", [
+    (None, "PDK_ROOT is not set"),
+    ("empty", "cannot read the kit's layer definitions"),
+], ids=["unset", "missing"])
+def test_unreadable_layer_table_fails(tmp_path, kit_root, message):
+    gds = write(tmp_path / "ptap.gds", ring("ptap"), nmos(2, 3))
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    if kit_root:
+        (tmp_path / kit_root).mkdir()
+        env["PDK_ROOT"] = str(tmp_path / kit_root)
+    code, lines = run_script(gds, "--rings", "1", env=env)
+    assert code == 1
+    assert lines[-1].startswith("ring_check: FAIL %s: %s" % (gds, message))
 
 
 def test_cell_choice(tmp_path, capsys):

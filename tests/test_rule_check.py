@@ -236,7 +236,7 @@ def test_top_cell_count(tmp_path, capsys):
 
     layout = kdb.Layout()
     for name in ("ONE", "TWO"):
-        layout.create_cell(name).shapes(layout.layer(8, 0)).insert(kdb.Box(0, 0, 500, 500))
+        layout.create_cell(name).shapes(layout.layer(*layouts.METALS["Metal1"])).insert(kdb.Box(0, 0, 500, 500))
     layout.write(str(tmp_path / "two.gds"))
     code, lines = judge(capsys, tmp_path / "two.gds")
     assert code == 1 and lines[0].endswith("FAIL, not checked: 2 top cells (ONE, TWO)")
@@ -272,10 +272,14 @@ def test_layers_agree_with_the_drc_deck():
     deck = (Path(os.environ["PDK_ROOT"]) / KIT_DRC / "rule_decks" / "layers_def.drc").read_text()
     for name in rule_check.LAYERS:
         assert re.search(r"^%s\s*=\s*get_polygons\(%d, %d\)" % ((name,) + layers[name]), deck, re.MULTILINE), name
-    planted_layers = {"activ_drw": layouts.ACTIV, "psd_drw": layouts.PSD, "nwell_drw": layouts.NWELL,
-                      "ind_drw": layouts.IND, "topmetal2_drw": layouts.TOPMETAL2}
-    planted_layers.update({"metal%d_drw" % number: layouts.METALS["Metal%d" % number] for number in range(1, 6)})
-    assert {name: layers[name] for name in planted_layers} == planted_layers
+
+
+def test_missing_layer_table_fails(tmp_path):
+    gds = planted(tmp_path, "lu", tie_and_nplus(20.0, 0))
+    (tmp_path / "kits" / "ihp-sg13g2").mkdir(parents=True)
+    code, lines = run_script(gds, env=dict(os.environ, PDK_ROOT=str(tmp_path / "kits")))
+    assert code == 1 and len(lines) == 1
+    assert lines[0].startswith("rule_check: FAIL, nothing checked: cannot read the kit's layer definitions")
 
 
 # Kit deck

@@ -28,7 +28,7 @@ tcllib, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and the sign-off comman
 
 ```
 make          # builds every primitive case and bench deck, then runs signoff on each configuration
-make test     # what CI runs: build, pytest, KLayout LVS, ring and rule checks, signoff, all from source
+make test     # what CI runs: build, pytest, KLayout LVS, ring, dummy and rule checks, signoff, all from source
 ```
 
 `.ci/run` installs what the machine may lack (a virtual environment with pytest in `.venv/`),
@@ -39,7 +39,7 @@ Other targets: `make primitives` (one Magic process and folder per case under bu
 testbench in benches/ netlisted for each comparator), `make sizing` (the sizing study, by hand and
 outside CI, 51 minutes with SIZING_JOBS=6 on six cores),
 `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
-every built cell), `make rule-check` (checks/rule_check.py on every built cell), `make release` (the
+every built cell), `make dummy-check` (checks/dummy_check.py on every built cell), `make rule-check` (checks/rule_check.py on every built cell), `make release` (the
 release run of the library, outside CI) and `make clean`. primitives/library.tcl sources the drawing
 helpers and every generator in order, and the build, the bench writers and the tests all read it.
 
@@ -124,7 +124,11 @@ Every port is labelled on metal in the cell. Rules the generators use are kept i
 `signoff/primitives.toml` (three corners) and `signoff/primitives-full.toml` (every crossing of the
 ranges, the Release 1 gate with `--release`) include their locked limits and
 `signoff/primitives-library.toml`, which holds every case as a cell with R and C extraction, the four
-primitive benches and the fault ring_gap. Each bench deck is written from the cases by a Tcl script
+primitive benches and the faults ring_gap (one side of every guard ring left out, which the ring
+check must catch) and dummy_short (the left island dummy of each row drawn 0.02 um short, which
+the dummy check must catch). The library gains the locked row diffpair_drain_balance, which no
+bench prints yet, so it stands in signoff/pending and `signoff run signoff/primitives.toml` ends in
+SIGNOFF OPEN until it is built. Each bench deck is written from the cases by a Tcl script
 and prints its figure once for each case:
 
 | Deck | Written by | Figure |
@@ -180,6 +184,7 @@ committed sizes alone, and `size.tcl probe` the latch expressions.
 |---|---|
 | `make lvs-klayout` | the kit's `run_lvs.py` on every case against the merged netlist. The kit reads devices only from M cards and purges all-bulk dummies from the layout side, so the script hands it a copy with kit MOS calls as M cards and exactly those devices left out whose four terminals share one net. |
 | `make ring-check` | every ring's diffusion and its Metal1 each form one closed loop, every gate of the ring's type lies inside it, and each cell holds the number of rings its case asks for (one for a guard ring case, none for a MOS array). |
+| `make dummy-check` | every dummy of every cell, judged by geometry: checks/dummy_check.py takes each dummy (gate on the bulk net) and its W and L from the cell's netlist, and the rows from the generator's case, and requires the outer gate at each end of every row to have exactly that W and L, to sit one contact column from the diffusion end and from the next gate on its diffusion (edge form) or on its own diffusion at Act.b from the next (island form), level with the row, and to have its gate, both diffusions and its well or substrate on the nets the netlist gives. A missing, extra, resized, moved, rewired or floating dummy fails, naming the cell, the dummy and what differs. |
 | `make rule-check` | LU.b (every part of an N+ area in the substrate lies within 20 um of a p+ tie) and the wide-line spaces M1.e, M1.f, M2.e to M5.f and TM2.bR, with values and layers read from the kit. It flags any part of N+ that is too far and measures true distance, where the kit's deck grows ties as octagons and flags only N+ areas that miss them entirely. |
 
 ## Known limits
@@ -195,6 +200,7 @@ committed sizes alone, and `size.tcl probe` the latch expressions.
   a mirror-symmetric pair. The gates-out cross-coupled pairs, whose wiring capacitances extract
   equal, read up to 21 uV from this alone over the release run.
 - The kit's models carry no stress terms, so no bench shows what the edge dummies of the pairs
-  do on silicon.
+  do on silicon. The dummy check holds each dummy to its drawn place and size, which is what the
+  stress and etch of the end fingers depend on, but it does not estimate those effects.
 - The ring check holds each ring to every gate of its type in the cell, so two rings of one kind
   side by side fail. tests/test_ring_check.py keeps this case as an expected failure.

@@ -44,6 +44,9 @@ other twelve cells) and `make rule-check` (LU.b and the wide-line spacing rules 
 
 ## Not cut yet
 
-Passing the gate does not cut the release. The library repair of the dummies (a geometric check
-of every dummy, and the guard ring in one file) lands before Release 1 is cut, and no release is
-cut while signoff/pending holds a row, which it does for the comparators and the filter.
+Passing the gate does not cut the release. The library repair has landed since: every dummy is
+now judged by geometry (`make dummy-check`, with the fault dummy_short), and the guard ring is
+drawn by one procedure in primitives/guardring.tcl. The lock has also gained the row
+diffpair_drain_balance, which no bench prints yet, so the release run above no longer reflects the
+locked specification, and the row stands in signoff/pending. No release is cut while
+signoff/pending holds a row, which it does for that row, the comparators and the filter.
