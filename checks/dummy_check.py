@@ -48,8 +48,8 @@ def read_case(path):
     case = {"devices": {}}
     for line in result.stdout.splitlines():
         key, _, value = line.partition(" ")
-        if key == "device":
-            name, _, nf = value.partition(" ")
+        name, _, nf = value.partition(" ")
+        if key == "device" and nf.isdigit() and int(nf) > 0:
             case["devices"][name] = int(nf)
         elif key in ("type", "w", "l", "pattern", "dummies", "bulk"):
             case[key] = value
@@ -64,6 +64,8 @@ def read_case(path):
     # Each letter takes an equal share of its device's fingers, in every row alike.
     rows = case["pattern"].split("/")
     letters = "".join(rows)
+    if set(letters) != set(case["devices"]):
+        raise CheckError("pattern %s does not name the devices %s" % (case["pattern"], " ".join(case["devices"])))
     case["fingers"] = [sum(case["devices"][letter] // letters.count(letter) for letter in row)
                        for row in rows]
     return case
@@ -436,7 +438,7 @@ def main(argv=None):
 
     try:
         lines, failures, count = check(args.gds, args.netlist, args.case, cell, load_kit())
-    except CheckError as error:
+    except (CheckError, RuntimeError) as error:
         lines, failures, count = [], ["not checked: %s" % error], 0
 
     for line in lines:
