@@ -12,11 +12,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 import kit_layers
+from spice_lines import KIT_MOS, SpiceError, logical_lines
 
 CASE_ARRAY = Path(__file__).resolve().parent / "case_array.tcl"
 RULE_VALUES = Path("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
 
-KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 LAYERS = ("activ_drw", "gatpoly_drw", "cont_drw", "psd_drw", "nsd_block", "nwell_drw",
           "metal1_drw", "via1_drw", "metal2_drw", "via2_drw", "metal3_drw",
           "metal1_text", "metal2_text", "metal3_text")
@@ -78,17 +78,11 @@ def read_netlist(path, cell):
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError("cannot read the netlist (%s)" % error)
 
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise CheckError("netlist line %d continues nothing" % number)
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        else:
-            lines.append((number, stripped))
+    try:
+        lines = [(number, line.strip()) for number, line in logical_lines(text)
+                 if line.strip() and not line.lstrip().startswith("*")]
+    except SpiceError as error:
+        raise CheckError(str(error))
 
     subcircuits, current = {}, None
     for number, line in lines:
@@ -283,7 +277,7 @@ def rows_of(gates):
 def island_of(activ, x, y):
     for piece in activ:
         if piece.inside(kdb.Point(x, y)):
-            return piece.bbox()
+            return piece
     return None
 
 
@@ -316,7 +310,8 @@ def judge_dummy(dummy, where, gate, neighbour, side, activ, conn, bulk, rules, d
     # from the next gate on the same diffusion (edge form) or Act.b from the next island
     column = rules["Cnt_a"] + 2 * rules["Cnt_f"]
     reach = rules["Cnt_c"] + rules["Cnt_a"] + rules["Cnt_f"]
-    island = island_of(activ, centre_x, centre_y)
+    diffusion_piece = island_of(activ, centre_x, centre_y)
+    island = None if diffusion_piece is None else diffusion_piece.bbox()
     outer = None if island is None else gate.left - island.left if side == "left" else island.right - gate.right
     if outer != reach:
         failures.append("%s: diffusion reaches %s um beyond the gate, not %s um"
@@ -328,13 +323,14 @@ def judge_dummy(dummy, where, gate, neighbour, side, activ, conn, bulk, rules, d
                                                          "above" if gate.bottom > neighbour.bottom else "below"))
     elif island is not None:
         next_x = (neighbour.left + neighbour.right) // 2
-        shared = island.contains(kdb.Point(next_x, centre_y))
+        shared = diffusion_piece.inside(kdb.Point(next_x, centre_y))
         gap = neighbour.left - gate.right if side == "left" else gate.left - neighbour.right
         if dummy["form"] == "edge" and (not shared or gap != column):
             failures.append("%s: %s um from the next gate%s, not one contact column (%s um) on its diffusion"
                             % (where, um(gap, dbu), "" if shared else " on another diffusion", um(column, dbu)))
         elif dummy["form"] == "1":
             following = island_of(activ, next_x, centre_y)
+            following = None if following is None else following.bbox()
             if shared:
                 failures.append("%s: on the diffusion of the next gate, not on its own" % where)
             elif following is None:

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from spice_lines import KIT_MOS, SpiceError, logical_lines
+
 KIT_SCRIPT = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 RUN_TIMEOUT = 600
 
@@ -28,7 +30,6 @@ GOOD_PAIRS = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWi
 DETAIL_LIMIT = 3
 
 
-KIT_MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 class ResultError(Exception):
@@ -43,14 +44,10 @@ def kit_netlist(text):
     purges every layout device whose four terminals sit on one net (purge_devices), so an
     all-bulk dummy can never have a layout partner. The same devices are left out here.
     """
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not lines:
-                raise ResultError("netlist line %d continues nothing" % number)
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
+    try:
+        lines = logical_lines(text)
+    except SpiceError as error:
+        raise ResultError(str(error))
 
     result = []
     for number, line in lines:
@@ -58,7 +55,7 @@ def kit_netlist(text):
         if not fields or fields[0][0] not in "Xx":
             result.append(line)
             continue
-        models = [index for index, field in enumerate(fields) if field.lower() in KIT_MOS_MODELS]
+        models = [index for index, field in enumerate(fields) if field.lower() in KIT_MOS]
         if not models:
             result.append(line)
             continue
