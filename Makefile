@@ -1,6 +1,9 @@
 # noscell: primitives, comparators, benches and sign-off
 
-PYTHON ?= python3
+# The project's Python: pytest, CACE and the kit's klayout module, which comes from the system
+VENV := .venv
+VENV_STAMP := $(VENV)/requirements.done
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -16,11 +19,27 @@ PRIM := build/primitives
 # Each case has its own Magic process and folder. A ring case waits for the cell it encloses.
 inner_of = $(shell sed -n 's/^inner  *//p' $(CASE_DIR)/$(1).tcl)
 
-.PHONY: all primitives blocks benches sizing lvs-klayout ring-check dummy-check rule-check pytest signoff release test clean
+.PHONY: all venv primitives blocks benches cace-forms cace-short cace-check datasheet sizing lvs-klayout ring-check dummy-check rule-check pytest signoff release test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: primitives blocks benches signoff
+
+# Made again when requirements.txt changes. The system's site packages stay visible for klayout.
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-input -r requirements.txt
+	$(VENV)/bin/python -c 'import pytest, cace, klayout.db' \
+	    || { echo "the virtual environment lacks pytest, cace or klayout" >&2; exit 1; }
+	touch $@
+
+# xschem can exit 1 without a netlist when HOME has no .xschem folder.
+XSCHEM_HOME := $(HOME)/.xschem
+
+$(XSCHEM_HOME):
+	mkdir -p $@
 
 primitives: $(PRIM)/primitives.spice
 
@@ -41,7 +60,7 @@ BLOCK_NETLISTS := $(foreach block,$(COMPARATORS),build/blocks/$(block)/$(block).
 
 blocks: $(BLOCK_NETLISTS)
 
-$(BLOCK_NETLISTS): build/blocks/%.spice: blocks/%.sch $$(dir blocks/$$*)sizes.tcl xschemrc blocks/netlist.tcl
+$(BLOCK_NETLISTS): build/blocks/%.spice: blocks/%.sch $$(dir blocks/$$*)sizes.tcl xschemrc blocks/netlist.tcl | $(XSCHEM_HOME)
 	tclsh blocks/netlist.tcl $< $@
 
 # Comparator benches: one xschem testbench per measurement, netlisted for each comparator
@@ -52,7 +71,7 @@ PRIMITIVE_DECKS := $(foreach bench,diffpair crosspair mirror,build/benches/$(ben
 
 benches: build/benches/mosarray.sp $(PRIMITIVE_DECKS) $(BENCH_DECKS)
 
-build/benches/te_comparator/%.spice: benches/%.sch blocks/te_comparator/te_comparator.sym $(BLOCK_NETLISTS) xschemrc
+build/benches/te_comparator/%.spice: benches/%.sch blocks/te_comparator/te_comparator.sym $(BLOCK_NETLISTS) xschemrc | $(XSCHEM_HOME)
 	mkdir -p $(dir $@)
 	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	grep -q '^xdut ' $@
@@ -72,29 +91,75 @@ sizing: blocks benches
 	tclsh blocks/te_comparator/size.tcl --out blocks/te_comparator/sizes.tcl \
 	    --report blocks/te_comparator/sizing.md --work build/sizing --jobs $(SIZING_JOBS)
 
-lvs-klayout: primitives
+# CACE datasheet. The templates and the schematic are CACE's forms of benches/*.sch and of the
+# block's schematic with sizes.tcl written in, so no bench is kept twice.
+CACE_BENCHES := transient kickback leakage offset
+CACE_FORMS := $(foreach bench,$(CACE_BENCHES),build/cace/templates/$(bench).sch) \
+    build/cace/schematic/te_comparator.sch build/cace/schematic/te_comparator.sym
+CACE_JOBS ?= $(shell nproc)
+CACE := $(VENV)/bin/cace
+CACE_FLAGS := --max-runs 1 --no-progress-bar
+
+cace-forms: $(CACE_FORMS)
+
+build/cace/templates/offset.sch: benches/offset.sch cace/derive.tcl
+	tclsh cace/derive.tcl bench $< $@ --mismatch --condition vcm
+
+build/cace/templates/%.sch: benches/%.sch cace/derive.tcl
+	tclsh cace/derive.tcl bench $< $@ --condition vcm_low --condition vcm_top --condition vcm_points
+
+build/cace/schematic/te_comparator.sch: blocks/te_comparator/te_comparator.sch blocks/te_comparator/sizes.tcl cace/derive.tcl
+	tclsh cace/derive.tcl schematic $< blocks/te_comparator/sizes.tcl $@
+
+build/cace/schematic/te_comparator.sym: blocks/te_comparator/te_comparator.sym
+	mkdir -p $(dir $@)
+	cp $< $@
+
+# CI's short job: the delay parameter at tt, 1.2 V and 27 C, at the bench's three Vcm
+build/cace/te_comparator_short.yaml: cace/te_comparator.yaml cace/narrow.py $(VENV_STAMP)
+	mkdir -p $(dir $@)
+	$(PYTHON) cace/narrow.py $< $@ --parameter delay \
+	    --condition corner=tt --condition vdd=1.2 --condition temperature=27 --condition vcm_points=3
+
+cace-short: build/cace/te_comparator_short.yaml $(CACE_FORMS) | $(XSCHEM_HOME)
+	rm -rf build/cace/runs/short
+	$(CACE) $< -j $(CACE_JOBS) --run-path build/cace/runs/short $(CACE_FLAGS) --no-plot
+
+# Its delay at Vcm = 1.1 V against the transient bench's in the sign-off run at tt_1v20_27
+cace-check: cace-short
+	$(PYTHON) checks/cace_delay.py --cace build/cace/runs/short \
+	    --signoff build/signoff/te_comparator/spec/transient/tt_1v20_27/run.log --vcm 1.1
+
+# The whole datasheet, by hand outside CI
+datasheet: blocks $(CACE_FORMS) $(VENV_STAMP) | $(XSCHEM_HOME)
+	rm -rf build/cace/runs/full
+	$(CACE) cace/te_comparator.yaml -j $(CACE_JOBS) --run-path build/cace/runs/full $(CACE_FLAGS) --no-plot --nofail
+	$(PYTHON) cace/datasheet.py --run build/cace/runs/full --out doc/datasheets/te_comparator.md \
+	    --command "make datasheet CACE_JOBS=$(CACE_JOBS)"
+
+lvs-klayout: primitives $(VENV_STAMP)
 	$(PYTHON) checks/lvs_klayout.py --netlist $(PRIM)/primitives.spice --out build/lvs-klayout \
 	    $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).gds)
 
 # Every cell is checked, also after a failure, and the target fails at the end.
-ring-check: primitives
+ring-check: primitives $(VENV_STAMP)
 	@failed=0; for cell in $(CELLS); do \
 	    case $$cell in guardring_*) rings=1 ;; *) rings=0 ;; esac; \
 	    $(PYTHON) checks/ring_check.py $(PRIM)/$$cell/$$cell.gds --cell $$cell --rings $$rings || failed=1; \
 	done; exit $$failed
 
 # Every dummy at its place, of its size and on its nets, against the cell's netlist and case
-dummy-check: primitives
+dummy-check: primitives $(VENV_STAMP)
 	@failed=0; for cell in $(CELLS); do \
 	    $(PYTHON) checks/dummy_check.py $(PRIM)/$$cell/$$cell.gds --netlist $(PRIM)/primitives.spice \
 	        --case $(CASE_DIR)/$$cell.tcl || failed=1; \
 	done; exit $$failed
 
 # LU.b and the wide-line spacing rules, measured by our own script on every cell
-rule-check: primitives
+rule-check: primitives $(VENV_STAMP)
 	$(PYTHON) checks/rule_check.py $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).gds)
 
-pytest:
+pytest: $(VENV_STAMP) cace-forms
 	$(PYTHON) -m pytest -q tests
 
 signoff: primitives blocks benches
@@ -105,13 +170,14 @@ signoff: primitives blocks benches
 release: primitives benches
 	$(SIGNOFF) run signoff/primitives-full.toml --release
 
-test: primitives blocks benches
+test: primitives blocks benches $(VENV_STAMP)
 	$(MAKE) pytest
 	$(MAKE) lvs-klayout
 	$(MAKE) ring-check
 	$(MAKE) dummy-check
 	$(MAKE) rule-check
 	$(MAKE) signoff
+	$(MAKE) cace-check
 
 clean:
 	rm -rf build

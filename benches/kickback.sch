@@ -8,7 +8,8 @@ T {Kickback at the inputs behind 1 kOhm with 100 fF on each pin} -340 -560 0 0 0
 T {Each Vcm runs eight cycles after 20 ns of clock low: +50, -50, +50, -50, +50, -2, -50 and +2 mV.
 V(source) is taken through a copy of the pin network with nothing on it (REFP, REFN), so the Vid
 steps between decisions do not count as kickback. The peaks run over every cycle from the first
-rising edge at 20 ns to the end of the last reset.} -340 -500 0 0 0.25 0.25 {}
+rising edge at 20 ns to the end of the last reset. Each Vcm writes its kick waveform
+(V(INP) - V(REFP), V(INN) - V(REFN) and V(CLK)) to kickback_N.txt in the run folder.} -340 -500 0 0 0.25 0.25 {}
 C {blocks/te_comparator/te_comparator.sym} 400 -200 0 0 {name=xdut}
 C {lab_pin.sym} 400 -300 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 400 -100 0 0 {name=l2 lab=VSS}
@@ -92,8 +93,10 @@ value=".lib cornerMOSlv.lib mos_tt
 "}
 C {devices/code_shown.sym} 900 -420 0 0 {name=NGSPICE only_toplevel=true
 value="
-.param vcm_low=0.7 vcm_high=\{vdd-0.1\} vcm_step=0
-.param vcm=\{vcm_low + vcm_step*(vcm_high-vcm_low)/2\}
+.param vcm_low=0.7 vcm_top=0.1 vcm_points=3 vcm_step=0
+.param vcm_high=\{vdd-vcm_top\}
+.param vcm=\{vcm_low + vcm_step*(vcm_high-vcm_low)/max(vcm_points-1, 1)\}
+.csparam vcm_points=\{vcm_points\}
 * kick at each pin and between the pins, bench only
 Bkickp KICKP 0 V=abs(V(INP)-V(REFP))
 Bkickn KICKN 0 V=abs(V(INN)-V(REFN))
@@ -101,16 +104,20 @@ Bkickd KICKD 0 V=abs(V(INP)-V(INN)-V(REFP)+V(REFN))
 .control
 set num_threads=1
 let step = 0
-while step < 3
+while step < vcm_points
   alterparam vcm_step = $&step
   reset
   tran 5p 36n
+  let vcm_v = v(cm)[0]
   meas tran peak_p max v(kickp) from=20n to=36n
   meas tran peak_n max v(kickn) from=20n to=36n
   meas tran peak_d max v(kickd) from=20n to=36n
   let kickback_mv = max(peak_p, peak_n)*1e3
   let kickback_diff_mv = peak_d*1e3
-  print kickback_mv kickback_diff_mv
+  print vcm_v kickback_mv kickback_diff_mv
+  * the kick waveform at each pin, signed, for the datasheet's plot
+  set vcm_index = $&step
+  wrdata kickback_\{$vcm_index\}.txt v(inp)-v(refp) v(inn)-v(refn) v(clk)
   let step = step + 1
 end
 .endc

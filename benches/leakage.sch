@@ -68,26 +68,31 @@ value=".lib cornerMOSlv.lib mos_tt
 "}
 C {devices/code_shown.sym} 900 -420 0 0 {name=NGSPICE only_toplevel=true
 value="
-.param vcm_low=0.7 vcm_high=\{vdd-0.1\} vcm_step=0 vid_sign=1
-.param vcm=\{vcm_low + vcm_step*(vcm_high-vcm_low)/2\}
+.param vcm_low=0.7 vcm_top=0.1 vcm_points=3 vcm_step=0 vid_sign=1
+.param vcm_high=\{vdd-vcm_top\}
+.param vcm=\{vcm_low + vcm_step*(vcm_high-vcm_low)/max(vcm_points-1, 1)\}
+.csparam vcm_points=\{vcm_points\}
 .param vid=\{vid_sign*50m\}
 .control
 set num_threads=1
 * Gear integration, because the trapezoidal rule rings in i(vdd) once the hold takes long steps
 option method=gear
 let step = 0
-while step < 3
+while step < vcm_points
   alterparam vcm_step = $&step
   foreach sign 1 -1
     alterparam vid_sign = $sign
     reset
     op
-    let idd_ua = -i(vdd)*1e6
-    print idd_ua
+    * a vector lives in the plot of its analysis, so the current of op is kept as a string
+    let idd_op = -i(vdd)*1e6
+    set idd_text = $&idd_op
     tran 10p 1u 0 10n
+    let idd_ua = $idd_text
+    let vcm_v = v(cm)[0]
     meas tran idd_hold avg i(vdd) from=0.9u to=1u
     let idd_clk_high_ua = -idd_hold*1e6
-    print idd_clk_high_ua
+    print vcm_v idd_ua idd_clk_high_ua
   end
   let step = step + 1
 end

@@ -7,7 +7,11 @@ E {}
 T {Delay, sign, energy and the CLK1 window} -340 -560 0 0 0.4 0.4 {}
 T {Each Vcm runs eight cycles after 20 ns of clock low:
 +50, -50, +50, -50, +50, -2, -50 and +2 mV.
-The 2 mV decisions follow a 50 mV decision of the opposite sign.} -340 -500 0 0 0.25 0.25 {}
+The 2 mV decisions follow a 50 mV decision of the opposite sign.
+One line a Vcm: the worst delay, sign, CLK1 window and B difference of its cycles,
+and the energy averaged over cycles 2 to 5. A 50 mV cycle without a decision
+in its evaluation half period counts the half period as its delay.
+vcm_points Vcm from vcm_low to VDD - vcm_top; the datasheet sets them.} -340 -500 0 0 0.25 0.25 {}
 C {blocks/te_comparator/te_comparator.sym} 400 -200 0 0 {name=xdut}
 C {lab_pin.sym} 400 -300 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 400 -100 0 0 {name=l2 lab=VSS}
@@ -67,20 +71,28 @@ value=".lib cornerMOSlv.lib mos_tt
 "}
 C {devices/code_shown.sym} 900 -420 0 0 {name=NGSPICE only_toplevel=true
 value="
-.param vcm_low=0.7 vcm_high=\{vdd-0.1\} vcm_step=0
-.param vcm=\{vcm_low + vcm_step*(vcm_high-vcm_low)/2\}
+.param vcm_low=0.7 vcm_top=0.1 vcm_points=3 vcm_step=0
+.param vcm_high=\{vdd-vcm_top\}
+.param vcm=\{vcm_low + vcm_step*(vcm_high-vcm_low)/max(vcm_points-1, 1)\}
+.csparam vcm_points=\{vcm_points\}
 * output difference and its size, bench only
 Bdiff DIFF 0 V=V(OUTP)-V(OUTN)
 Bdout DOUT 0 V=abs(V(OUTP)-V(OUTN))
 .control
 set num_threads=1
 let step = 0
-while step < 3
+while step < vcm_points
   alterparam vcm_step = $&step
   reset
   tran 5p 36n
   let half = v(vdd)[length(v(vdd))-1]/2
   let supply = 2*half
+  let vcm_v = v(cm)[0]
+  * the worst of each figure over the cycles at this Vcm
+  let delay_ps = 0
+  let sign_ratio = 1e3
+  let t_window_ps = 1e6
+  let b_diff_mv = 1e6
   let k = 1
   let energy = 0
   while k <= 8
@@ -88,9 +100,13 @@ while step < 3
     meas tran tfall when v(clk)=$&half fall=$&k
     meas tran vidk find v(vid) at=$&tck
     if abs(vidk) > 0.01
-      meas tran tdec when v(dout)=$&half rise=1 td=$&tck
-      let delay_ps = (tdec - tck)*1e12
-      print delay_ps
+      * No decision in the evaluation half period gives the half period as the delay.
+      let tdec = tfall
+      meas tran tdec when v(dout)=$&half rise=1 from=$&tck to=$&tfall
+      let delay_k = (tdec - tck)*1e12
+      if delay_k > delay_ps
+        let delay_ps = delay_k
+      end
       meas tran tclk1 when v(xdut.clk1)=$&half rise=1 td=$&tck
       * A B node still above 0.4 V when CLK falls counts as falling then.
       let tbp = tfall
@@ -99,13 +115,20 @@ while step < 3
       meas tran tbn when v(xdut.bn)=0.4 fall=1 from=$&tck to=$&tfall
       meas tran bpk find v(xdut.bp) at=$&tclk1
       meas tran bnk find v(xdut.bn) at=$&tclk1
-      let t_window_ps = (min(tbp, tbn) - tclk1)*1e12
-      let b_diff_mv = abs(bpk - bnk)*1e3
-      print t_window_ps b_diff_mv
+      let window_k = (min(tbp, tbn) - tclk1)*1e12
+      if window_k < t_window_ps
+        let t_window_ps = window_k
+      end
+      let b_diff_k = abs(bpk - bnk)*1e3
+      if b_diff_k < b_diff_mv
+        let b_diff_mv = b_diff_k
+      end
     else
       meas tran outdiff find v(diff) at=$&tfall
-      let sign_ratio = outdiff*vidk/abs(vidk)/supply
-      print sign_ratio
+      let sign_k = outdiff*vidk/abs(vidk)/supply
+      if sign_k < sign_ratio
+        let sign_ratio = sign_k
+      end
     end
     if k >= 2
       if k <= 5
@@ -117,13 +140,12 @@ while step < 3
     let k = k + 1
   end
   let energy_fj = energy*1e15
-  print energy_fj
   meas tran tck2 when v(clk)=$&half rise=2
   let tck2a = tck2 - 0.5n
   let tck2b = tck2 + 0.5n
   meas tran charge_clk integ i(vclkpin) from=$&tck2a to=$&tck2b
   let energy_clk_fj = charge_clk*supply*1e15
-  print energy_clk_fj
+  print vcm_v delay_ps sign_ratio energy_fj energy_clk_fj t_window_ps b_diff_mv
   let step = step + 1
 end
 .endc

@@ -104,6 +104,33 @@ def run_leakage(tmp_path, **params):
     return values["idd_ua"], values["idd_clk_high_ua"]
 
 
+def run_transient(tmp_path, **params):
+    """The transient bench's lines of figures, one dict a Vcm. The measures that signoff lets fail
+    (tbp, tbn and tdec) leave error lines, which the bench answers with the CLK fall."""
+    code, log = simulate(tmp_path / "run", with_stub(deck("transient"), stub("decision_stub", **params)))
+    if code != 0 or re.search(r"^\s*(fatal|.*interrupted due to error)", log, re.M | re.I):
+        raise BenchError(f"ngspice exit {code}")
+    names = ["vcm_v", "delay_ps", "sign_ratio", "energy_fj", "energy_clk_fj", "t_window_ps", "b_diff_mv"]
+    values = figures((0, "\n".join(line for line in log.splitlines()
+                                    if not re.search(r"(measure\s+|meas tran )(tdec|tbp|tbn)\b", line))),
+                     {name: len(VCMS) for name in names})
+    return [dict(zip(names, row)) for row in zip(*(values[name] for name in names))]
+
+
+def test_delay_is_the_rc_crossing(tmp_path):
+    tau = 100e-12
+    for row, vcm in zip(run_transient(tmp_path, tau="100p"), VCMS):
+        assert row["vcm_v"] == pytest.approx(vcm)
+        assert row["delay_ps"] == pytest.approx(tau * math.log(2) * 1e12, abs=3)
+        assert row["sign_ratio"] > 0.95
+
+
+def test_no_decision_gives_the_half_period(tmp_path):
+    for row in run_transient(tmp_path, decide=0):
+        assert row["delay_ps"] == pytest.approx(1000, abs=30)
+        assert row["sign_ratio"] == pytest.approx(0, abs=1e-6)
+
+
 # The double-tail comparator reuses the benches, so they see the pins only.
 @pytest.mark.parametrize("bench", ["offset", "kickback", "leakage"])
 def test_bench_uses_the_pins_only(bench):
@@ -196,7 +223,7 @@ def test_clock_high_current_is_the_comparators_only(tmp_path):
 
 # Parser
 def test_parser_needs_every_figure(tmp_path):
-    text = deck("kickback").replace("print kickback_mv kickback_diff_mv", "print kickback_mv")
+    text = deck("kickback").replace("print vcm_v kickback_mv kickback_diff_mv", "print vcm_v kickback_mv")
     result = simulate(tmp_path / "run", with_stub(text, stub("kick_stub")))
     with pytest.raises(BenchError, match="0 values of kickback_diff_mv"):
         figures(result, {"kickback_mv": 3, "kickback_diff_mv": 3})

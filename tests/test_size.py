@@ -232,8 +232,16 @@ def test_log_tolerates_lost_b_fall_only(tmp_path):
     assert parse(tmp_path, log).split() == ["delay_ps=300.0@", "t_window_ps=40.0@"]
 
 
-@pytest.mark.parametrize("line", ["Error: measure  tdec  :  (WHEN) : out of interval",
-                                  " meas tran tdec when v(dout)=0.6 rise=1 failed!",
+# A lost decision is tolerated because the bench then prints the half period as the delay.
+def test_log_tolerates_lost_decision(tmp_path):
+    log = ("Error: measure  tdec  when(WHEN) : out of interval\n"
+           " meas tran tdec when v(dout)=0.6 rise=1 from=2.0e-08 to=2.1e-08 failed!\n"
+           "delay_ps = 1000\n")
+    assert parse(tmp_path, log).split() == ["delay_ps=1000.0@"]
+
+
+@pytest.mark.parametrize("line", ["Error: measure  tclk1  :  (WHEN) : out of interval",
+                                  " meas tran tclk1 when v(xdut.clk1)=0.6 rise=1 failed!",
                                   "doAnalyses: TRAN:  Timestep too small; time = 2e-08"])
 def test_log_error_line_fails(tmp_path, line):
     (tmp_path / "run.log").write_text(f"delay_ps = 300\n{line}\n")

@@ -12,8 +12,9 @@ namespace eval size {
     variable status 0
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
     # Measurements a bench may lose without failing: a B node that stays above 0.4 V until CLK
-    # falls, as under a weak tail, where the transient bench takes the CLK fall instead
-    variable may_fail {tbp tbn}
+    # falls, as under a weak tail, where the transient bench takes the CLK fall instead, and a
+    # 50 mV cycle without a decision, whose delay is then the half period
+    variable may_fail {tbp tbn tdec}
 }
 
 proc size::variables {} {
