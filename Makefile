@@ -130,12 +130,16 @@ cace-check: cace-short
 	$(PYTHON) checks/cace_delay.py --cace build/cace/runs/short \
 	    --signoff build/signoff/te_comparator/spec/transient/tt_1v20_27/run.log --vcm 1.1
 
-# The whole datasheet, by hand outside CI
+# The whole datasheet, by hand outside CI. It took 55 minutes with CACE_JOBS=6 on six cores.
+# CACE goes on past a missed row (--nofail), and datasheet.py fails on any run without results.
+DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc/datasheets' || echo ' with uncommitted changes')
+
 datasheet: blocks $(CACE_FORMS) $(VENV_STAMP) | $(XSCHEM_HOME)
 	rm -rf build/cace/runs/full
+	echo "$(DATASHEET_COMMIT)" > build/cace/full.commit
 	$(CACE) cace/te_comparator.yaml -j $(CACE_JOBS) --run-path build/cace/runs/full $(CACE_FLAGS) --no-plot --nofail
 	$(PYTHON) cace/datasheet.py --run build/cace/runs/full --out doc/datasheets/te_comparator.md \
-	    --command "make datasheet CACE_JOBS=$(CACE_JOBS)"
+	    --command "make datasheet CACE_JOBS=$(CACE_JOBS)" --commit "$$(cat build/cace/full.commit)"
 
 lvs-klayout: primitives $(VENV_STAMP)
 	$(PYTHON) checks/lvs_klayout.py --netlist $(PRIM)/primitives.spice --out build/lvs-klayout \

@@ -28,17 +28,21 @@ tcllib, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and the sign-off comman
 
 ```
 make          # builds every primitive case and bench deck, then runs signoff on each configuration
-make test     # what CI runs: build, pytest, KLayout LVS, ring, dummy and rule checks, signoff, all from source
+make test     # what CI runs: build, pytest, KLayout LVS, ring, dummy and rule checks, signoff and a short CACE job, all from source
 ```
 
-`.ci/run` installs what the machine may lack (a virtual environment with pytest in `.venv/`),
-calls `make test` and prints `signoff/pending`.
+make sets up its own Python in `.venv/` (pytest and CACE at the versions of `requirements.txt`,
+with the system's site packages for the klayout module) when it is missing or older than
+`requirements.txt`, so both commands work on a fresh clone with an empty HOME. `.ci/run` installs
+the Debian packages the machine may lack, checks the tools, calls `make test` and prints
+`signoff/pending`.
 
 Other targets: `make primitives` (one Magic process and folder per case under build/primitives/),
 `make blocks` (the comparator netlists from their schematics and sizes.tcl), `make benches` (every
 testbench in benches/ netlisted for each comparator), `make sizing` (the sizing study, by hand and
 outside CI, 51 minutes with SIZING_JOBS=6 on six cores),
-`make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
+`make datasheet` (the CACE datasheet of the TE comparator, by hand
+outside CI), `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
 every built cell), `make dummy-check` (checks/dummy_check.py on every built cell), `make rule-check` (checks/rule_check.py on every built cell), `make release` (the
 release run of the library, outside CI) and `make clean`. primitives/library.tcl sources the drawing
 helpers and every generator in order, and the build, the bench writers and the tests all read it.
@@ -163,20 +167,52 @@ doc/attempts/.
 
 | Testbench | Figures |
 |---|---|
-| benches/transient.sch | delay_ps, sign_ratio, energy_fj, energy_clk_fj, t_window_ps, b_diff_mv |
+| benches/transient.sch | vcm_v, delay_ps, sign_ratio, energy_fj, energy_clk_fj, t_window_ps, b_diff_mv |
 | benches/offset.sch | offset_mv, one bisection of 14 steps a mismatch sample |
-| benches/kickback.sch | kickback_mv, kickback_diff_mv |
-| benches/leakage.sch | idd_ua (CLK held low), idd_clk_high_ua |
+| benches/kickback.sch | vcm_v, kickback_mv, kickback_diff_mv, and the kick waveform of each Vcm in kickback_N.txt |
+| benches/leakage.sch | vcm_v, idd_ua (CLK held low), idd_clk_high_ua |
 | benches/noise.sch | noise_mv, from an S-curve of 320 small decisions |
 
 Each testbench runs standalone in xschem or ngspice with the models of its MODELS block, and sign-off
-replaces those with the corner's. sizes.tcl is read by xschem through the project's xschemrc, so
+replaces those with the corner's. A testbench prints one line of figures for each Vcm, the worst
+of the cycles at that Vcm, so sign-off and the datasheet read the same line. A 50 mV cycle that
+brings no decision within its evaluation half period counts the half period as its delay, and a
+2 mV cycle without one gives a sign figure near 0, so a dead latch fails the rows and never stops
+the run. sizes.tcl is read by xschem through the project's xschemrc, so
 the schematic and the netlists always carry the sizes of the file. blocks/te_comparator/sizing.md
 is the margin report of the last sizing run. Besides the margins it lists every row at each corner
 and common mode it was run at, the offset sigma of each device group with the other groups'
 mismatch off, the energy of each VDD branch, and the faults that change sizes.tcl planted on the
 chosen point. `tclsh blocks/te_comparator/size.tcl energy` prints the branch energies of the
 committed sizes alone, and `size.tcl probe` the latch expressions.
+
+## Datasheet
+
+`make datasheet` runs CACE 2.13.0 on `cace/te_comparator.yaml` over cornerMOSlv tt, ss, ff, sf and
+fs, VDD of 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, and `cace/datasheet.py` writes
+[doc/datasheets/te_comparator.md](doc/datasheets/te_comparator.md) with its plots from that run.
+CACE runs the IHP kit on this machine, so no runner of our own is needed. Its templates are not
+kept in the repository. make writes them from `benches/*.sch` with `cace/derive.tcl`, which turns
+the MODELS block into CACE conditions (corner, vdd, temperature, and the mismatch seed as
+`iterations`), frees the Vcm parameters that a datasheet entry sets, and adds a row to CACE's data
+file beside the bench's own print line. CACE netlists the block from a copy of its schematic with
+the sizes of sizes.tcl written in. Every simulation runs in its own folder with the kit's
+`.spiceinit`, PDK set to ihp-sg13g2 by the datasheet, ngspice on one thread and fixed seeds, and
+`CACE_JOBS` (the number of cores by default) simulations at a time.
+
+| Parameter | Bench | Limit |
+|---|---|---|
+| delay | transient, five Vcm from 0.7 V to VDD - 0.1 V | 350 ps, and sign at 2 mV at least 0.5 |
+| energy | transient at tt, 1.2 V, 27 C | 150 fJ (printed at every condition under delay) |
+| offset | offset, seeds 1 to 30 at each condition, Vcm 1.1 V | sigma 8 mV, mean +/- 3 sigma within 24 mV (cace/scripts/offset_stats.py) |
+| kickback | kickback, three Vcm | 10 mV |
+| common_mode_range | transient, 19 Vcm from 0.3 V to VDD | lowest at most 0.7 V, highest at least VDD - 0.1 V (cace/scripts/common_mode_range.py) |
+| leakage | leakage at ff, 125 C | 1 uA with CLK low |
+| supply_current | leakage at every condition | printed, CLK low and CLK high |
+
+CI runs the delay parameter alone at tt, 1.2 V and 27 C (`make cace-short`), and
+`checks/cace_delay.py` holds its delay at Vcm = 1.1 V within 2 % of the transient bench's in the
+sign-off run at tt_1v20_27, after checking that CACE netlisted the same devices as make.
 
 ## Checks of our own
 
