@@ -30,7 +30,7 @@ venv: $(VENV_STAMP)
 
 $(VENV_STAMP): requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install -q --no-input -r requirements.txt
+	$(VENV)/bin/python -m pip install -q --no-input --disable-pip-version-check -r requirements.txt
 	$(VENV)/bin/python -c 'import pytest, cace, klayout.db' \
 	    || { echo "the virtual environment lacks pytest, cace or klayout" >&2; exit 1; }
 	touch $@
@@ -130,7 +130,7 @@ cace-check: cace-short
 	$(PYTHON) checks/cace_delay.py --cace build/cace/runs/short \
 	    --signoff build/signoff/te_comparator/spec/transient/tt_1v20_27/run.log --vcm 1.1
 
-# The whole datasheet, by hand outside CI. It took 55 minutes with CACE_JOBS=6 on six cores.
+# The whole datasheet, by hand outside CI. It took 37 minutes with CACE_JOBS=6 on six cores.
 # CACE goes on past a missed row (--nofail), and datasheet.py fails on any run without results.
 DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc/datasheets' || echo ' with uncommitted changes')
 

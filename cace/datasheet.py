@@ -43,6 +43,8 @@ UNITS = {
 
 PLOT_SIZE = (7, 4.2)
 PLOT_DPI = 72
+COLOURS = dict(zip(CORNERS, ["tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple"]))
+STYLES = ["-", "--", ":"]
 
 
 class DatasheetError(Exception):
@@ -235,8 +237,11 @@ def plot_delay(found, path):
             if condition["corner"] != corner:
                 continue
             rows = simulation["rows"]
+            colour = {-40.0: "tab:blue", 27.0: "tab:green", 125.0: "tab:red"}[condition["temperature"]]
+            style = dict(zip(SUPPLIES, STYLES))[condition["vdd"]]
             axis.plot([row["vcm"] for row in rows], [scaled("delay", row["delay"]) for row in rows],
-                      marker=".", label=f"{condition['vdd']:.2f} V {condition['temperature']:g} C")
+                      marker=".", color=colour, linestyle=style,
+                      label=f"{condition['vdd']:.2f} V {condition['temperature']:g} C")
         axis.axhline(350, color="black", linestyle=":")
         axis.set_title(corner)
         axis.set_xlabel("Vcm (V)")
@@ -249,11 +254,12 @@ def plot_delay(found, path):
 def plot_energy(energies, path):
     figure, axis = plt.subplots(figsize=PLOT_SIZE)
     for corner in CORNERS:
-        for temperature in TEMPERATURES:
+        for temperature, style in zip(TEMPERATURES, STYLES):
             points = [(vdd, energies[(corner, vdd, temperature)][0]) for vdd in SUPPLIES
                       if (corner, vdd, temperature) in energies]
             if points:
-                axis.plot(*zip(*points), marker="o", label=f"{corner} {temperature:g} C")
+                axis.plot(*zip(*points), marker="o", color=COLOURS[corner], linestyle=style,
+                          label=f"{corner} {temperature:g} C")
     axis.plot([1.2], [150], marker="x", color="black", linestyle="none", label="limit at tt 1.2 V 27 C")
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel("energy per comparison (fJ), worst over Vcm")
@@ -324,11 +330,12 @@ def plot_kickback(found, path):
 def plot_leakage(leakage, path):
     figure, axis = plt.subplots(figsize=PLOT_SIZE)
     for corner in CORNERS:
-        for vdd in SUPPLIES:
+        for vdd, style in zip(SUPPLIES, STYLES):
             points = [(temperature, leakage[(corner, vdd, temperature)][0]) for temperature in TEMPERATURES
                       if (corner, vdd, temperature) in leakage]
             if points:
-                axis.semilogy(*zip(*points), marker="o", label=f"{corner} {vdd:.2f} V")
+                axis.semilogy(*zip(*points), marker="o", color=COLOURS[corner], linestyle=style,
+                              label=f"{corner} {vdd:.2f} V")
     axis.axhline(1, color="black", linestyle=":")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("IDD with CLK low (uA), worst over Vcm and Vid")
