@@ -3,8 +3,6 @@ their conditions, tables over the range and plots."""
 import argparse
 import importlib.util
 import math
-import re
-import statistics
 import sys
 from importlib import metadata
 from pathlib import Path
@@ -153,28 +151,35 @@ def per_condition(found, name, worst):
     return result
 
 
+def script(name):
+    """The postprocess function of one of CACE's scripts, so the datasheet computes as CACE does."""
+    spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parent / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.postprocess
+
+
 def offset_statistics(found):
+    postprocess = script("offset_stats")
     result = {}
     for condition, group in grouped(found).items():
-        values = [scaled("offset", row["offset"]) for simulation in group for row in simulation["rows"]]
+        values = [row["offset"] for simulation in group for row in simulation["rows"]]
         seeds = sorted(simulation["condition"]["seed"] for simulation in group)
-        if len(values) < 2 or seeds != list(range(1, len(seeds) + 1)):
+        if seeds != list(range(1, len(seeds) + 1)):
             raise DatasheetError(f"offset at {condition}: seeds {seeds}, and the statistics need 1 to N")
-        mean = statistics.mean(values)
-        sigma = statistics.stdev(values)
-        result[condition] = {"sigma": sigma, "mean": mean, "low": mean - 3 * sigma,
-                             "high": mean + 3 * sigma, "values": values}
+        try:
+            figures = postprocess({"offset": values}, dict(zip(("corner", "vdd", "temperature"), condition)))
+        except ValueError as error:
+            raise DatasheetError(f"offset at {condition}: {error}") from None
+        result[condition] = {name: scaled("offset", figures[f"offset_{name}"][0])
+                             for name in ("sigma", "mean", "low", "high")}
+        result[condition]["values"] = [scaled("offset", value) for value in values]
     return result
 
 
 def common_mode_range(found):
-    """Lowest and highest Vcm of the longest passing run of points, as cace/scripts does it."""
-    spec = importlib.util.spec_from_file_location(
-        "common_mode_range", Path(__file__).resolve().parent / "scripts" / "common_mode_range.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    postprocess = module.postprocess
-
+    """Lowest and highest Vcm of the longest passing run of points."""
+    postprocess = script("common_mode_range")
     result = {}
     for simulation in found:
         rows = simulation["rows"]

@@ -176,10 +176,11 @@ def test_worst_line_needs_values():
 
 # Offset statistics
 def test_offset_statistics_by_hand():
-    # 1, 2, 3 and 6 mV: mean 3 mV, squared deviations 4 + 1 + 0 + 9 = 14 mV^2 over n - 1 = 3
-    samples = [found(TT, [{"offset": value * 1e-3}], seed) for seed, value in enumerate((1, 2, 3, 6), 1)]
+    # 15 samples at 1 mV and 15 at 5 mV: mean 3 mV, squared deviations 30 * 4 = 120 mV^2 over n - 1 = 29
+    values = [1] * 15 + [5] * 15
+    samples = [found(TT, [{"offset": value * 1e-3}], seed) for seed, value in enumerate(values, 1)]
     entry = datasheet.offset_statistics(samples)[TT]
-    sigma = math.sqrt(14 / 3)
+    sigma = math.sqrt(120 / 29)
     assert entry["mean"] == pytest.approx(3)
     assert entry["sigma"] == pytest.approx(sigma)
     assert entry["low"] == pytest.approx(3 - 3 * sigma)
@@ -196,6 +197,12 @@ def test_offset_statistics_seed_gap():
 def test_offset_statistics_single_sample():
     with pytest.raises(DatasheetError):
         datasheet.offset_statistics([found(TT, [{"offset": 1e-3}], 1)])
+
+
+def test_offset_statistics_needs_thirty_samples():
+    samples = [found(TT, [{"offset": 1e-3 * seed}], seed) for seed in range(1, 30)]
+    with pytest.raises(DatasheetError, match="29 offset samples"):
+        datasheet.offset_statistics(samples)
 
 
 # Simulation folders
