@@ -19,7 +19,7 @@ PRIM := build/primitives
 # Each case has its own Magic process and folder. A ring case waits for the cell it encloses.
 inner_of = $(shell sed -n 's/^inner  *//p' $(CASE_DIR)/$(1).tcl)
 
-.PHONY: all venv primitives blocks benches cace-forms cace-short cace-check datasheet sizing lvs-klayout ring-check dummy-check rule-check pytest signoff release test clean
+.PHONY: all venv primitives blocks benches cace-forms cace-short cace-check datasheet datasheet-dt sizing sizing-dt gm-eff study lvs-klayout ring-check dummy-check rule-check pytest signoff release test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -55,7 +55,7 @@ $(PRIM)/primitives.spice: $(patsubst %,$(PRIM)/%.done,$(CELLS))
 	cat $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).spice) > $@
 
 # Comparator netlists from their schematics and sizes.tcl
-COMPARATORS := te_comparator
+COMPARATORS := te_comparator dt_comparator
 BLOCK_NETLISTS := $(foreach block,$(COMPARATORS),build/blocks/$(block)/$(block).spice)
 
 blocks: $(BLOCK_NETLISTS)
@@ -76,6 +76,19 @@ build/benches/te_comparator/%.spice: benches/%.sch blocks/te_comparator/te_compa
 	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	grep -q '^xdut ' $@
 
+# The benches hold the TE symbol; the double-tail comparator's copy of each takes its own, and the
+# noise bench's replica of the input pair takes the double-tail pair M6-7 in place of M8-9.
+DT_BENCH_EDITS := -e 's|^C {blocks/te_comparator/te_comparator.sym}|C {blocks/dt_comparator/dt_comparator.sym}|' \
+    -e 's|te_comparator::M8_|dt_comparator::M6_|g' -e 's|te_comparator::M9_|dt_comparator::M7_|g'
+
+build/benches/dt_comparator/%.spice: benches/%.sch blocks/dt_comparator/dt_comparator.sym $(BLOCK_NETLISTS) xschemrc | $(XSCHEM_HOME)
+	mkdir -p $(dir $@)src
+	grep -q '^C {blocks/te_comparator/te_comparator.sym} .*{name=xdut}' $<
+	sed $(DT_BENCH_EDITS) $< > $(dir $@)src/$*.sch
+	! grep -n 'te_comparator' $(dir $@)src/$*.sch
+	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $(dir $@)src/$*.sch
+	grep -q '^xdut .* dt_comparator$$' $@
+
 build/benches/mosarray.sp: benches/mosarray.tcl $(GENERATORS) $(wildcard $(CASE_DIR)/mosarray_*.tcl)
 	mkdir -p $(dir $@)
 	tclsh benches/mosarray.tcl $(wildcard $(CASE_DIR)/mosarray_*.tcl) > $@.tmp && mv $@.tmp $@
@@ -84,23 +97,32 @@ $(PRIMITIVE_DECKS): build/benches/%.sp: benches/primitives.tcl $(GENERATORS) $$(
 	mkdir -p $(dir $@)
 	tclsh benches/primitives.tcl $* $(wildcard $(CASE_DIR)/$*_*.tcl) > $@.tmp && mv $@.tmp $@
 
-# Sizing study of the TE comparator, run by hand outside CI. It writes the committed sizes.tcl
-# and its margin report, and took 51 minutes with SIZING_JOBS=6 on six cores (taskset -c 2-7).
+# Sizing studies, run by hand outside CI. Each writes the committed sizes.tcl of its comparator and
+# its margin report. The TE study took 51 minutes with SIZING_JOBS=6 on six cores (taskset -c 2-7).
+# The double-tail study measures the TE comparator's offset sigma and energy first, as its targets.
 SIZING_JOBS ?= 6
 sizing: blocks benches
 	tclsh blocks/te_comparator/size.tcl --out blocks/te_comparator/sizes.tcl \
 	    --report blocks/te_comparator/sizing.md --work build/sizing --jobs $(SIZING_JOBS)
+
+sizing-dt: blocks benches
+	tclsh blocks/te_comparator/size.tcl --cell dt_comparator --out blocks/dt_comparator/sizes.tcl \
+	    --report blocks/dt_comparator/sizing.md --work build/sizing-dt --jobs $(SIZING_JOBS)
 
 # CACE datasheet. The templates and the schematic are CACE's forms of benches/*.sch and of the
 # block's schematic with sizes.tcl written in, so no bench is kept twice.
 CACE_BENCHES := transient kickback leakage offset
 CACE_FORMS := $(foreach bench,$(CACE_BENCHES),build/cace/templates/$(bench).sch) \
     build/cace/schematic/te_comparator.sch build/cace/schematic/te_comparator.sym
+# The double-tail comparator's forms, netlist and runs stay in a folder of their own.
+CACE_DT := build/cace/dt_comparator
+CACE_DT_FORMS := $(foreach bench,$(CACE_BENCHES),$(CACE_DT)/templates/$(bench).sch) \
+    $(CACE_DT)/schematic/dt_comparator.sch $(CACE_DT)/schematic/dt_comparator.sym
 CACE_JOBS ?= $(shell nproc)
 CACE := $(VENV)/bin/cace
 CACE_FLAGS := --max-runs 1 --no-progress-bar
 
-cace-forms: $(CACE_FORMS)
+cace-forms: $(CACE_FORMS) $(CACE_DT_FORMS)
 
 build/cace/templates/offset.sch: benches/offset.sch cace/derive.tcl
 	tclsh cace/derive.tcl bench $< $@ --mismatch --condition vcm
@@ -112,6 +134,19 @@ build/cace/schematic/te_comparator.sch: blocks/te_comparator/te_comparator.sch b
 	tclsh cace/derive.tcl schematic $< blocks/te_comparator/sizes.tcl $@
 
 build/cace/schematic/te_comparator.sym: blocks/te_comparator/te_comparator.sym
+	mkdir -p $(dir $@)
+	cp $< $@
+
+$(CACE_DT)/templates/offset.sch: benches/offset.sch cace/derive.tcl
+	tclsh cace/derive.tcl bench $< $@ --cell dt_comparator --mismatch --condition vcm
+
+$(CACE_DT)/templates/%.sch: benches/%.sch cace/derive.tcl
+	tclsh cace/derive.tcl bench $< $@ --cell dt_comparator --condition vcm_low --condition vcm_top --condition vcm_points
+
+$(CACE_DT)/schematic/dt_comparator.sch: blocks/dt_comparator/dt_comparator.sch blocks/dt_comparator/sizes.tcl cace/derive.tcl
+	tclsh cace/derive.tcl schematic $< blocks/dt_comparator/sizes.tcl $@
+
+$(CACE_DT)/schematic/dt_comparator.sym: blocks/dt_comparator/dt_comparator.sym
 	mkdir -p $(dir $@)
 	cp $< $@
 
@@ -141,6 +176,43 @@ datasheet: blocks $(CACE_FORMS) $(VENV_STAMP) | $(XSCHEM_HOME)
 	$(PYTHON) cace/datasheet.py --run build/cace/runs/full --out doc/datasheets/te_comparator.md \
 	    --command "make datasheet CACE_JOBS=$(CACE_JOBS)" --commit "$$(cat build/cace/full.commit)"
 
+# The double-tail comparator's whole datasheet, by hand outside CI, with the parameters and
+# conditions of the TE's
+datasheet-dt: blocks $(CACE_DT_FORMS) $(VENV_STAMP) | $(XSCHEM_HOME)
+	rm -rf $(CACE_DT)/runs/full
+	echo "$(DATASHEET_COMMIT)" > $(CACE_DT)/full.commit
+	$(CACE) cace/dt_comparator.yaml -j $(CACE_JOBS) --run-path $(CACE_DT)/runs/full $(CACE_FLAGS) --no-plot --nofail
+	$(PYTHON) cace/datasheet.py --run $(CACE_DT)/runs/full --datasheet cace/dt_comparator.yaml \
+	    --out doc/datasheets/dt_comparator.md \
+	    --command "make datasheet-dt CACE_JOBS=$(CACE_JOBS)" --commit "$$(cat $(CACE_DT)/full.commit)"
+
+# g_m,eff study: the gm_eff bench on both comparators, each in its own folder, then the check
+# against the growth of the output difference and the plot
+GM_EFF := build/gm_eff
+GM_EFF_RUNS := $(foreach block,$(COMPARATORS),$(GM_EFF)/$(block)/gm_eff.txt)
+
+$(GM_EFF_RUNS): $(GM_EFF)/%/gm_eff.txt: build/benches/%/gm_eff.spice
+	rm -rf $(GM_EFF)/$* && mkdir -p $(GM_EFF)/$*
+	cp $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(GM_EFF)/$*/
+	cd $(GM_EFF)/$* && { PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b gm_eff.spice > run.log 2>&1 \
+	    || { tail -20 run.log; exit 1; }; }
+	test -s $@
+
+gm-eff: $(GM_EFF_RUNS) $(VENV_STAMP)
+	$(PYTHON) checks/gm_eff.py --te $(GM_EFF)/te_comparator --dt $(GM_EFF)/dt_comparator \
+	    --summary $(GM_EFF)/summary.json
+	$(PYTHON) doc/plots/gm_eff.py --te $(GM_EFF)/te_comparator --dt $(GM_EFF)/dt_comparator \
+	    --out doc/plots/gm_eff.png
+
+# Comparator study beside the paper's Table 2, by hand outside CI. It reads both comparators'
+# sign-off reports and the g_m,eff summary, so run `make gm-eff` and their sign-off first. The ten
+# transient runs took 55 s with STUDY_JOBS=2.
+STUDY_JOBS ?= 2
+STUDY_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc/comparator_study.md' ':!doc/plots' || echo ' with uncommitted changes')
+
+study: blocks benches $(VENV_STAMP)
+	$(PYTHON) doc/comparator_study.py --jobs $(STUDY_JOBS) --commit "$(STUDY_COMMIT)"
+
 lvs-klayout: primitives $(VENV_STAMP)
 	$(PYTHON) checks/lvs_klayout.py --netlist $(PRIM)/primitives.spice --out build/lvs-klayout \
 	    $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).gds)
@@ -169,6 +241,7 @@ pytest: $(VENV_STAMP) cace-forms
 signoff: primitives blocks benches
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/te_comparator.toml
+	$(SIGNOFF) run signoff/dt_comparator.toml
 
 # Release runs over every crossing of the ranges, by hand outside CI. Only the library's is built.
 release: primitives benches
@@ -180,6 +253,7 @@ test: primitives blocks benches $(VENV_STAMP)
 	$(MAKE) ring-check
 	$(MAKE) dummy-check
 	$(MAKE) rule-check
+	$(MAKE) gm-eff
 	$(MAKE) signoff
 	$(MAKE) cace-check
 

@@ -190,7 +190,8 @@ tran 5p 22.6n
 let half = v(vdd)[length(v(vdd))-1]/2
 let bmid = half + 0.2
 meas tran tclk when v(clk)=$&half rise=2
-meas tran tclk1 when v(xdut.clk1)=$&half rise=1 td=$&tclk
+* the first CLK1 edge after CLK, which rises in the TE comparator and falls in the double-tail one
+meas tran tclk1 when v(xdut.clk1)=$&half cross=1 td=$&tclk
 meas tran tbias when v(xdut.bp)=$&bmid fall=1 td=$&tclk
 meas tran trelease when v(xdut.bp)=0.4 fall=1 td=$&tclk
 meas tran xbias find v(xdut.x) at=$&tbias

@@ -107,7 +107,9 @@ while step < vcm_points
       if delay_k > delay_ps
         let delay_ps = delay_k
       end
-      meas tran tclk1 when v(xdut.clk1)=$&half rise=1 td=$&tck
+      * The first CLK1 edge after CLK rises starts the latch: it rises in the TE
+      * comparator and falls in the double-tail one, whose latch tail is a PMOS.
+      meas tran tclk1 when v(xdut.clk1)=$&half cross=1 td=$&tck
       * A B node still above 0.4 V when CLK falls counts as falling then.
       let tbp = tfall
       let tbn = tfall

@@ -1,8 +1,9 @@
-"""Datasheet of the TE comparator from a finished CACE run: CACE's summary, the worst figures with
+"""Datasheet of a comparator from a finished CACE run: CACE's summary, the worst figures with
 their conditions, tables over the range and plots."""
 import argparse
 import importlib.util
 import math
+import re
 import sys
 from importlib import metadata
 from pathlib import Path
@@ -37,6 +38,24 @@ UNITS = {
     "offset_sigma": ("offset sigma", 1, "mV"),
     "offset_low": ("offset mean - 3 sigma", 1, "mV"),
     "offset_high": ("offset mean + 3 sigma", 1, "mV"),
+}
+
+# Words that differ between the comparators, which run the same benches
+COMPARATORS = {
+    "te_comparator": {
+        "title": "TE comparator",
+        "cell": "transconductance-enhanced comparator",
+        "benches": "",
+        "window": "The CLK1 window runs from the rising edge of CLK1, which starts the latch, to the fall "
+                  "of the faster B node to 0.4 V.",
+    },
+    "dt_comparator": {
+        "title": "Double-tail comparator",
+        "cell": "double-tail comparator",
+        "benches": ", with the double-tail symbol in place of the TE one",
+        "window": "In the double-tail cell CLK1 is the latch clock, CLK inverted, so the CLK1 window runs "
+                  "from its falling edge to the fall of the faster B node to 0.4 V.",
+    },
 }
 
 PLOT_SIZE = (7, 4.2)
@@ -351,6 +370,27 @@ def plot_leakage(leakage, path):
 
 # Document
 
+def run_cell(run):
+    """The cell CACE ran, from the title of its summary."""
+    path = run / "summary.md"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: CACE did not finish")
+    match = re.search(r"^# CACE summary for (\S+)\s*$", path.read_text(), re.M | re.I)
+    if not match:
+        raise DatasheetError(f"{path} has no title naming the cell")
+    return match[1]
+
+
+def comparator(run, sheet, sheet_path):
+    """The words of the comparator that both the run and the datasheet file name."""
+    cell = run_cell(run)
+    if sheet.get("name") != cell:
+        raise DatasheetError(f"{run} is a run of {cell}, and {sheet_path} names {sheet.get('name')}")
+    if cell not in COMPARATORS:
+        raise DatasheetError(f"{cell} is not one of the comparators {sorted(COMPARATORS)}")
+    return dict(COMPARATORS[cell], name=cell)
+
+
 def summary_table(run):
     path = run / "summary.md"
     if not path.exists():
@@ -366,6 +406,7 @@ def summary_table(run):
 def build(run_folder, sheet_path, out, command, commit):
     run = only_run(run_folder)
     sheet = yaml.safe_load(Path(sheet_path).read_text())
+    words = comparator(run, sheet, sheet_path)
     images = out.with_suffix("")
     images.mkdir(parents=True, exist_ok=True)
 
@@ -416,12 +457,12 @@ def build(run_folder, sheet_path, out, command, commit):
     name = images.name
     misses = [line[2] for line in table if line[1] == "missed"]
     text = [
-        "# TE comparator datasheet",
+        f"# {words['title']} datasheet",
         "",
-        "The transconductance-enhanced comparator (blocks/te_comparator) on its schematic netlist, "
+        f"The {words['cell']} (blocks/{words['name']}) on its schematic netlist, "
         "characterised by CACE over cornerMOSlv tt, ss, ff, sf and fs, VDD of 1.08, 1.2 and 1.32 V and "
         "-40, 27 and 125 C, with 20 fF on each output and a 500 MHz clock. The testbenches are CACE's "
-        "forms of benches/*.sch, the same files that sign-off netlists, made by cace/derive.tcl.",
+        f"forms of benches/*.sch, the same files that sign-off netlists, made by cace/derive.tcl{words['benches']}.",
         "",
         f"Every figure below comes from one CACE run, {run.name}, of the sources at commit {commit}, "
         f"made by `{command}` with CACE {metadata.version('cace')}. This file and its plots were written "
@@ -447,7 +488,8 @@ def build(run_folder, sheet_path, out, command, commit):
         "## Delay",
         "",
         "Delay runs from CLK rising through VDD/2 to |V(OUTP) - V(OUTN)| = VDD/2, the worst of the "
-        "+50 mV and -50 mV decisions at each Vcm, with Vcm from 0.7 V to VDD - 0.1 V in five steps.",
+        "+50 mV and -50 mV decisions at each Vcm, with Vcm from 0.7 V to VDD - 0.1 V in five steps. "
+        + words["window"],
         "",
         f"![delay against Vcm]({name}/delay_vs_vcm.png)",
         "",
@@ -502,7 +544,8 @@ def build(run_folder, sheet_path, out, command, commit):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="CACE's run path of the whole datasheet")
-    parser.add_argument("--datasheet", default="cace/te_comparator.yaml")
+    parser.add_argument("--datasheet", default="cace/te_comparator.yaml",
+                        help="the CACE datasheet of the cell the run is of")
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--command", required=True)
     parser.add_argument("--commit", required=True)

@@ -1,5 +1,5 @@
 # CACE forms of the project's xschem files, written by make into build/cace:
-#   tclsh cace/derive.tcl bench BENCH.sch OUT.sch [--mismatch] [--condition NAME]...
+#   tclsh cace/derive.tcl bench BENCH.sch OUT.sch [--cell CELL] [--mismatch] [--condition NAME]...
 #   tclsh cace/derive.tcl schematic CELL.sch SIZES OUT.sch
 
 namespace eval derive {}
@@ -33,13 +33,22 @@ proc derive::replace_once {text old new what} {
 # Bench
 
 # The models, supply and temperature come from the CACE conditions, and every figure line
-# printed by the bench is also written as a row of the run's data file.
-proc derive::bench {path mismatch conditions} {
+# printed by the bench is also written as a row of the run's data file. The comparator symbol
+# keeps its cell unless --cell names another one with the same pins.
+proc derive::bench {path mismatch conditions {cell ""}} {
     set text [read_file $path]
     set where [file tail $path]
 
-    set text [replace_once $text {C \{blocks/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)\.sym\}} {C {\2.sym}} \
-        "$where: the comparator symbol"]
+    set pattern {C \{blocks/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)\.sym\}}
+    set original ""
+    regexp $pattern $text -> folder original
+    set symbol [expr {$cell eq "" ? {C {\2.sym}} : "C {$cell.sym}"}]
+    set text [replace_once $text $pattern $symbol "$where: the comparator symbol"]
+
+    # With --cell, the bench must not name its own cell anywhere else, for example in its sizes.
+    if {$cell ne "" && $original ne $cell && [string first $original $text] >= 0} {
+        error "$where: $original is still named after its symbol is replaced by $cell"
+    }
 
     set section [expr {$mismatch ? {mos_CACE\\{corner\\}_mismatch} : {mos_CACE\\{corner\\}}}]
     set text [replace_once $text {\.lib cornerMOSlv\.lib mos_tt\n} ".lib cornerMOSlv.lib $section\n" \
@@ -141,11 +150,21 @@ proc derive::main {arguments} {
             set rest [lrange $arguments 1 end]
             set mismatch 0
             set conditions {}
+            set cell ""
             set files {}
             while {[llength $rest]} {
                 set rest [lassign $rest word]
                 switch -- $word {
                     --mismatch { set mismatch 1 }
+                    --cell {
+                        if {![llength $rest]} {
+                            error "--cell needs a name"
+                        }
+                        set rest [lassign $rest cell]
+                        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+                            error "--cell $cell is not a plain cell name"
+                        }
+                    }
                     --condition {
                         if {![llength $rest]} {
                             error "--condition needs a name"
@@ -157,10 +176,10 @@ proc derive::main {arguments} {
                 }
             }
             if {[llength $files] != 2} {
-                error "usage: tclsh cace/derive.tcl bench BENCH.sch OUT.sch \[--mismatch\] \[--condition NAME\]..."
+                error "usage: tclsh cace/derive.tcl bench BENCH.sch OUT.sch \[--cell CELL\] \[--mismatch\] \[--condition NAME\]..."
             }
             lassign $files bench out
-            lassign [bench $bench $mismatch $conditions] text columns
+            lassign [bench $bench $mismatch $conditions $cell] text columns
             write_file $out $text
             write_file [file rootname $out].columns "[join $columns " "]\n"
         }

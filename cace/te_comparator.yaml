@@ -41,11 +41,11 @@ pins:
     type: signal
     direction: input
   OUTP:
-    description: Positive output, low in reset, 20 fF load
+    description: Positive output, high in reset, 20 fF load
     type: digital
     direction: output
   OUTN:
-    description: Negative output, low in reset, 20 fF load
+    description: Negative output, high in reset, 20 fF load
     type: digital
     direction: output
 

@@ -10,6 +10,7 @@ import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "cace" / "te_comparator.yaml"
+DT_DATASHEET = ROOT / "cace" / "dt_comparator.yaml"
 
 
 def load(path):
@@ -63,12 +64,12 @@ def waveform(kick):
     return "\n".join(lines) + "\n"
 
 
-def make_run(tmp_path, kick_ss=5e-3):
+def make_run(tmp_path, kick_ss=5e-3, cell="te_comparator"):
     """A finished run at tt 1.2 V 27 C and ss 1.08 V 125 C; returns the run path holding it."""
     runs = tmp_path / "runs"
     run = runs / RUN_NAME
     run.mkdir(parents=True)
-    (run / "summary.md").write_text(SUMMARY)
+    (run / "summary.md").write_text(SUMMARY.replace("te_comparator", cell))
     parameters = run / "parameters"
 
     for n, (corner, vdd, temperature) in enumerate(CONDITIONS):
@@ -306,6 +307,21 @@ def test_summary_table_cleans_cells(tmp_path):
     assert "\u200b" not in table and "\u2705" not in table
 
 
+@pytest.mark.parametrize("title,cell", [
+    ("# CACE summary for te_comparator", "te_comparator"),
+    ("# CACE Summary for dt_comparator", "dt_comparator"),
+])
+def test_run_cell(tmp_path, title, cell):
+    (tmp_path / "summary.md").write_text(f"\n{title}\n\n**netlist source**: schematic\n")
+    assert datasheet.run_cell(tmp_path) == cell
+
+
+def test_run_cell_without_title(tmp_path):
+    (tmp_path / "summary.md").write_text(SUMMARY.replace("# CACE summary for te_comparator", "# Summary"))
+    with pytest.raises(DatasheetError, match="no title naming the cell"):
+        datasheet.run_cell(tmp_path)
+
+
 def test_summary_table_missing(tmp_path):
     with pytest.raises(DatasheetError, match="CACE did not finish"):
         datasheet.summary_table(tmp_path)
@@ -352,6 +368,51 @@ def test_build_writes_datasheet(tmp_path):
     assert "| delay | at most 350 ps | 300 ps | ss 1.08 V 125 C, Vcm 0.7 V | met |" in text
     assert "](te_comparator/offset_histogram.png)" in text
     assert "Missed at this run" not in text
+
+
+def test_build_names_the_te_comparator(tmp_path):
+    out = tmp_path / "te_comparator.md"
+    datasheet.build(make_run(tmp_path), DATASHEET, out, "make datasheet", "0123abc")
+    text = out.read_text()
+    assert text.startswith("# TE comparator datasheet\n")
+    assert "The transconductance-enhanced comparator (blocks/te_comparator) on its schematic netlist" in text
+    assert "rising edge of CLK1" in text
+    assert "dt_comparator" not in text and "double-tail" not in text.lower()
+
+
+def test_build_names_the_dt_comparator(tmp_path):
+    out = tmp_path / "doc" / "dt_comparator.md"
+    misses = datasheet.build(make_run(tmp_path, cell="dt_comparator"), DT_DATASHEET, out,
+                             "make datasheet-dt", "0123abc")
+    assert misses == []
+    for plot in PLOTS:
+        assert (tmp_path / "doc" / "dt_comparator" / f"{plot}.png").stat().st_size > 0
+
+    text = out.read_text()
+    assert text.startswith("# Double-tail comparator datasheet\n")
+    assert "The double-tail comparator (blocks/dt_comparator) on its schematic netlist" in text
+    assert "with the double-tail symbol in place of the TE one." in text
+    assert "CLK1 is the latch clock, CLK inverted" in text
+    assert "| CLK1 window |" in text
+    assert "made by `make datasheet-dt`" in text
+    assert "](dt_comparator/delay_vs_vcm.png)" in text
+    assert "te_comparator" not in text and "transconductance" not in text
+
+
+@pytest.mark.parametrize("cell,sheet", [("dt_comparator", DATASHEET), ("te_comparator", DT_DATASHEET)])
+def test_build_run_of_another_cell(tmp_path, cell, sheet):
+    out = tmp_path / "comparator.md"
+    with pytest.raises(DatasheetError, match=f"a run of {cell}, and {sheet} names"):
+        datasheet.build(make_run(tmp_path, cell=cell), sheet, out, "make datasheet", "0123abc")
+    assert not out.exists()
+
+
+def test_build_unknown_cell(tmp_path):
+    sheet = tmp_path / "other_comparator.yaml"
+    sheet.write_text(DATASHEET.read_text().replace("name:           te_comparator", "name: other_comparator"))
+    with pytest.raises(DatasheetError, match="other_comparator is not one of the comparators"):
+        datasheet.build(make_run(tmp_path, cell="other_comparator"), sheet, tmp_path / "other.md",
+                        "make datasheet", "0123abc")
 
 
 def test_build_reports_a_miss(tmp_path):

@@ -11,10 +11,12 @@ DERIVE = ROOT / "cace" / "derive.tcl"
 BENCHES = ROOT / "benches"
 CELL = ROOT / "blocks" / "te_comparator" / "te_comparator.sch"
 SIZES = ROOT / "blocks" / "te_comparator" / "sizes.tcl"
-DATASHEET = ROOT / "cace" / "te_comparator.yaml"
+COMPARATORS = ["te_comparator", "dt_comparator"]
 
 SEARCH = ["--condition", "vcm_low", "--condition", "vcm_top", "--condition", "vcm_points"]
 OFFSET = ["--mismatch", "--condition", "vcm"]
+# the options of each bench in the Makefile's rules
+OPTIONS = {"transient": SEARCH, "kickback": SEARCH, "leakage": SEARCH, "offset": OFFSET}
 
 # CACE variable of each printed figure; the _ratio of sign_ratio is part of its name, not a unit
 VARIABLES = {
@@ -160,6 +162,19 @@ def test_bench_broken(tmp_path, old, new, message):
     assert not out.exists()
 
 
+SYMBOL = "C {blocks/te_comparator/te_comparator.sym} 400 -200 0 0 {name=xdut}\n"
+SECOND = SYMBOL.replace("te_comparator", "dt_comparator").replace("xdut", "xdut2")
+
+
+@pytest.mark.parametrize("cell", [[], ["--cell", "dt_comparator"]])
+@pytest.mark.parametrize("new,count", [("", 0), (SYMBOL + SECOND, 2)])
+def test_bench_needs_one_comparator(tmp_path, cell, new, count):
+    out = tmp_path / "out" / "transient.sch"
+    stderr = derive_fails("bench", edited(tmp_path, SYMBOL, new), out, *cell, *SEARCH)
+    assert f"the comparator symbol: found {count} times, not once" in stderr
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("name", ["vcm_high", "vcm", "vdd", "vcm_start"])
 def test_condition_without_plain_value(tmp_path, name):
     stderr = derive_fails("bench", BENCHES / "transient.sch", tmp_path / "transient.sch",
@@ -171,6 +186,9 @@ def test_condition_without_plain_value(tmp_path, name):
     (["bench", BENCHES / "transient.sch"], "usage"),
     (["bench", BENCHES / "transient.sch", "out.sch", "--condition"], "--condition needs a name"),
     (["bench", BENCHES / "missing.sch", "out.sch"], "missing.sch is missing"),
+    (["bench", BENCHES / "transient.sch", "out.sch", "--cell"], "--cell needs a name"),
+    (["bench", BENCHES / "transient.sch", "out.sch", "--cell", "blocks/dt_comparator"],
+     "--cell blocks/dt_comparator is not a plain cell name"),
     (["schematic", CELL, SIZES], "usage"),
     (["layout"], "usage"),
 ])
@@ -178,9 +196,38 @@ def test_bad_arguments(arguments, message):
     assert message in derive_fails(*arguments)
 
 
+# Bench for the double-tail comparator
+@pytest.mark.parametrize("bench", list(OPTIONS))
+def test_bench_cell(tmp_path, bench):
+    te, te_columns = derive_bench(BENCHES / f"{bench}.sch", tmp_path / "te" / f"{bench}.sch", *OPTIONS[bench])
+    dt, dt_columns = derive_bench(BENCHES / f"{bench}.sch", tmp_path / "dt" / f"{bench}.sch",
+                                  "--cell", "dt_comparator", *OPTIONS[bench])
+    assert dt.count("C {dt_comparator.sym} ") == 1
+    assert "te_comparator" not in dt
+    assert dt_columns == te_columns
+    assert dt == te.replace("C {te_comparator.sym} ", "C {dt_comparator.sym} ")
+
+
+REPLICA = 'C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mreplica l=0.13u w="tcleval([set te_comparator::M8_w]u)"}\n'
+
+
+def test_bench_cell_named_in_sizes(tmp_path):
+    out = tmp_path / "out" / "transient.sch"
+    bench = edited(tmp_path, SYMBOL, SYMBOL + REPLICA)
+    stderr = derive_fails("bench", bench, out, "--cell", "dt_comparator", *SEARCH)
+    assert "transient.sch: te_comparator is still named after its symbol is replaced by dt_comparator" in stderr
+    assert not out.exists()
+
+
+def test_bench_cell_named_in_a_node(tmp_path):
+    bench = edited(tmp_path, "v(xdut.clk1)", "v(xdut.te_comparator_clk1)")
+    stderr = derive_fails("bench", bench, tmp_path / "out.sch", "--cell", "dt_comparator", *SEARCH)
+    assert "te_comparator is still named" in stderr
+
+
 # Schematic
-def sizes():
-    return dict(re.findall(r"^\s*variable (\w+) (\S+)$", SIZES.read_text(), re.M))
+def sizes(path=SIZES):
+    return dict(re.findall(r"^\s*variable (\w+) (\S+)$", path.read_text(), re.M))
 
 
 @pytest.fixture(scope="module")
@@ -199,12 +246,37 @@ def test_schematic_m12(schematic):
     assert "{name=M12 l=0.13u w=0.4u ng=1 m=1 " in schematic
 
 
-@pytest.mark.parametrize("device", sorted({name.rsplit("_", 1)[0] for name in sizes()}))
-def test_schematic_sizes(schematic, device):
-    values = sizes()
+def check_device(schematic, values, device):
     length, width, fingers = (values[f"{device}_{key}"] for key in ("l", "w", "nf"))
     total = f"{float(width) * int(fingers):.4g}"
     assert f"{{name={device} l={length}u w={total}u ng={fingers} " in schematic
+
+
+@pytest.mark.parametrize("device", sorted({name.rsplit("_", 1)[0] for name in sizes()}))
+def test_schematic_sizes(schematic, device):
+    check_device(schematic, sizes(), device)
+
+
+DT_CELL = ROOT / "blocks" / "dt_comparator" / "dt_comparator.sch"
+DT_SIZES = ROOT / "blocks" / "dt_comparator" / "sizes.tcl"
+
+
+@pytest.fixture(scope="module")
+def dt_schematic(tmp_path_factory):
+    out = tmp_path_factory.mktemp("dt_schematic") / "dt_comparator.sch"
+    done = derive("schematic", DT_CELL, DT_SIZES, out)
+    assert done.returncode == 0, done.stderr
+    return out.read_text()
+
+
+def test_dt_schematic_has_no_tcleval(dt_schematic):
+    assert "tcleval" not in dt_schematic
+    assert len(dt_schematic.splitlines()) == len(DT_CELL.read_text().splitlines())
+
+
+@pytest.mark.parametrize("device", sorted({name.rsplit("_", 1)[0] for name in sizes(DT_SIZES)}))
+def test_dt_schematic_sizes(dt_schematic, device):
+    check_device(dt_schematic, sizes(DT_SIZES), device)
 
 
 def test_schematic_keeps_the_rest(schematic):
@@ -244,9 +316,12 @@ def test_unquoted_tcleval(tmp_path):
 
 
 # Datasheet against the derived benches
-def ngspice_tools():
-    sheet = yaml.safe_load(DATASHEET.read_text())
-    return {name: parameter["tool"]["ngspice"] for name, parameter in sheet["parameters"].items()
+def datasheet(cell):
+    return yaml.safe_load((ROOT / "cace" / f"{cell}.yaml").read_text())
+
+
+def ngspice_tools(cell="te_comparator"):
+    return {name: parameter["tool"]["ngspice"] for name, parameter in datasheet(cell)["parameters"].items()
             if "ngspice" in parameter.get("tool", {})}
 
 
@@ -275,3 +350,58 @@ def test_datasheet_delay_variables(derived_columns):
     tool = ngspice_tools()["delay"]
     columns = derived_columns[tool["template"]]
     assert [VARIABLES[column] for column in columns] == tool["variables"]
+
+
+# The two datasheets
+def test_dt_datasheet_has_the_te_rows():
+    te, dt = datasheet("te_comparator"), datasheet("dt_comparator")
+    assert dt["parameters"] == te["parameters"]
+    assert dt["default_conditions"] == te["default_conditions"]
+    assert dt["pins"].keys() == te["pins"].keys()
+    assert dt["name"] == "dt_comparator"
+    assert dt["description"].startswith("Double-tail")
+
+
+@pytest.mark.parametrize("cell,reset", [("te_comparator", "high"), ("dt_comparator", "low")])
+def test_outputs_in_reset(cell, reset):
+    pins = datasheet(cell)["pins"]
+    for pin in ("OUTP", "OUTN"):
+        assert f", {reset} in reset," in pins[pin]["description"]
+
+
+def test_paths_apart():
+    folders = {cell: {key: value for key, value in datasheet(cell)["paths"].items() if value.startswith("build/")}
+               for cell in COMPARATORS}
+    assert set(folders["te_comparator"]) == set(folders["dt_comparator"]) == {"schematic", "netlist", "templates", "runs"}
+    for value in folders["dt_comparator"].values():
+        assert value.startswith("build/cace/dt_comparator/")
+    for value in folders["te_comparator"].values():
+        assert not value.startswith("build/cace/dt_comparator")
+
+
+# Forms written by make cace-forms
+def form(path):
+    assert path.exists(), f"{path} is missing: run make cace-forms"
+    return path.read_text()
+
+
+@pytest.mark.parametrize("cell", COMPARATORS)
+def test_forms_hold_their_own_symbol(cell):
+    sheet = datasheet(cell)
+    templates = ROOT / sheet["paths"]["templates"]
+    others = [other for other in COMPARATORS if other != cell]
+    for template in sorted({tool["template"] for tool in ngspice_tools(cell).values()}):
+        text = form(templates / template)
+        assert text.count(f"C {{{cell}.sym}} ") == 1, template
+        for other in others:
+            assert other not in text, f"{template} names {other}"
+
+
+@pytest.mark.parametrize("cell", COMPARATORS)
+def test_forms_schematic(cell):
+    folder = ROOT / datasheet(cell)["paths"]["schematic"]
+    assert form(folder / f"{cell}.sym") == (ROOT / "blocks" / cell / f"{cell}.sym").read_text()
+    text = form(folder / f"{cell}.sch")
+    assert "tcleval" not in text
+    assert f"{cell}::" not in text
+

@@ -253,6 +253,69 @@ def test_narrow_root():
                                "scripts": "cace/scripts"}
 
 
+def test_narrow_several_values():
+    result = narrow.narrow(sheet(), "delay", {"iterations": [1, 2, 3]}, "..")
+    assert result["parameters"]["delay"]["conditions"]["iterations"] == {"display": "Seed", "enumerate": [1, 2, 3]}
+
+
+def test_narrow_condition_value():
+    assert narrow.condition("iterations=[1, 2, 3]") == ("iterations", [1, 2, 3])
+    assert narrow.condition("corner=tt") == ("corner", "tt")
+    assert narrow.condition("vdd=1.2") == ("vdd", 1.2)
+
+
+# Narrowed datasheet without its script
+def offset_sheet():
+    return {
+        "name": "dt_comparator",
+        "paths": {"root": ".."},
+        "default_conditions": {"corner": {"display": "Corner", "enumerate": ["tt", "ss"]}},
+        "parameters": {
+            "offset": {
+                "spec": {"offset_sigma": {"maximum": {"value": 8}}, "offset_mean": {"typical": {"value": "any"}}},
+                "tool": {"ngspice": {"template": "offset.sch", "collate": "iterations", "variables": ["offset"],
+                                     "script": "offset_stats.py",
+                                     "script_variables": ["offset_sigma", "offset_mean"]}},
+                "conditions": {"iterations": {"minimum": 1, "maximum": 30, "step": "linear", "stepsize": 1}},
+            },
+            "cmr": {
+                "spec": {"delay": {"maximum": {"value": 350}}, "cmr_low": {"maximum": {"value": 0.7}}},
+                "tool": {"ngspice": {"template": "transient.sch", "variables": ["vcm", "delay", None],
+                                     "script": "common_mode_range.py", "script_variables": ["cmr_low"]}},
+            },
+        },
+    }
+
+
+def test_narrow_without_script_prints_the_samples():
+    result = narrow.narrow(offset_sheet(), "offset", {"iterations": [1, 2, 3]}, "..", without_script=True)
+    offset = result["parameters"]["offset"]
+    assert offset["tool"]["ngspice"] == {"template": "offset.sch", "collate": "iterations", "variables": ["offset"]}
+    assert offset["spec"] == {"offset": {"display": "offset", "typical": {"value": "any"}}}
+    assert offset["conditions"]["iterations"] == {"enumerate": [1, 2, 3]}
+
+
+def test_narrow_without_script_keeps_other_rows():
+    result = narrow.narrow(offset_sheet(), "cmr", {}, "..", without_script=True)
+    assert result["parameters"]["cmr"]["spec"] == {"delay": {"maximum": {"value": 350}}}
+    assert "script" not in result["parameters"]["cmr"]["tool"]["ngspice"]
+
+
+def test_narrow_with_script_keeps_it():
+    result = narrow.narrow(offset_sheet(), "offset", {"iterations": 1}, "..")
+    assert result["parameters"]["offset"]["tool"] == offset_sheet()["parameters"]["offset"]["tool"]
+    assert result["parameters"]["offset"]["spec"] == offset_sheet()["parameters"]["offset"]["spec"]
+
+
+@pytest.mark.parametrize("parameter,conditions,without_script,message", [
+    ("delay", {}, True, "delay has no script"),
+    ("delay", {"iterations": []}, False, "the condition iterations is given no value"),
+])
+def test_narrow_refuses(parameter, conditions, without_script, message):
+    with pytest.raises(ValueError, match=message):
+        narrow.narrow(sheet(), parameter, conditions, "..", without_script=without_script)
+
+
 @pytest.mark.parametrize("parameter,conditions,message", [
     ("noise", {}, "no parameter noise"),
     ("delay", {"vcm": 1.1}, "delay has no condition vcm"),

@@ -5,15 +5,20 @@ namespace eval size {
        tclsh blocks/te_comparator/size.tcl probe [--start SIZES] [--work DIR] [--corner C] [--vcm V]
        tclsh blocks/te_comparator/size.tcl energy [--start SIZES] [--work DIR] [--deck transient=FILE]
 
+  --cell NAME           comparator to size: te_comparator or dt_comparator (te_comparator)
+  --reference FILE      TE sizes whose offset sigma and energy set the dt_comparator targets
+                        (blocks/te_comparator/sizes.tcl)
   --out FILE            sizes file of the chosen point (the committed sizes.tcl only when named)
   --report FILE         Markdown margin report
   --start FILE          start point (blocks/te_comparator/sizes.tcl)
   --sweep FILE          Tcl file setting sweep, follow and require in place of those in size.tcl
+                        (for dt_comparator, read after blocks/dt_comparator/sweep.tcl)
   --work DIR            run folders (build/sizing)
   --jobs N              ngspice runs in parallel (2)
   --benches LIST        benches to run (every bench a row needs)
   --corners LIST        run only these corners of each row
-  --deck BENCH=FILE     bench deck in place of build/benches/te_comparator/BENCH.spice
+  --deck BENCH=FILE     bench deck in place of build/benches/CELL/BENCH.spice
+  --reference-deck BENCH=FILE  the same for the TE reference runs of dt_comparator
   --samples N           mismatch samples of the offset rows (30)
   --final-samples N     samples of the chosen point (200)
   --probe-corner C      corner of the probe and operating points (tt_1v20_27)
@@ -32,22 +37,24 @@ proc size::options {arguments defaults} {
     while {[llength $arguments]} {
         set arguments [lassign $arguments key]
         set name [string range $key 2 end]
-        if {![string match --* $key] || ![dict exists $defaults [expr {$name eq "deck" ? "decks" : $name}]]} {
+        set stored [expr {[dict exists {deck decks reference-deck reference_decks} $name]
+            ? [dict get {deck decks reference-deck reference_decks} $name] : ""}]
+        if {![string match --* $key] || ![dict exists $defaults [expr {$stored ne "" ? $stored : $name}]]} {
             error "unknown option $key\n$usage"
         }
         switch -- $key {
             --no-probe - --no-split - --no-branches - --no-faults - --keep-going {
                 dict set options [string range $key 2 end] 1
             }
-            --deck {
+            --deck - --reference-deck {
                 if {![llength $arguments]} {
-                    error "--deck needs BENCH=FILE"
+                    error "$key needs BENCH=FILE"
                 }
                 set arguments [lassign $arguments value]
                 if {![regexp {^(\w+)=(.+)$} $value -> bench path]} {
-                    error "--deck needs BENCH=FILE, got $value"
+                    error "$key needs BENCH=FILE, got $value"
                 }
-                dict set options decks $bench [file normalize $path]
+                dict set options $stored $bench [file normalize $path]
             }
             default {
                 if {![llength $arguments]} {
@@ -223,9 +230,9 @@ proc size::simulate {candidates folders netlists options runs needs} {
     return $by_candidate
 }
 
-# Best point: one that meets every target if any does, then the largest smallest margin to the
-# targets. Where none does, one that holds every limit of the short run, then the largest
-# smallest margin to those limits.
+# Best point: one that meets every target if any does, then the lowest objective figure where a
+# row is the objective, else the largest smallest margin to the targets. Where none does, one that
+# holds every limit of the short run, then the largest smallest margin to those limits.
 proc size::choose {judged} {
     set chosen ""
     dict for {index judgement} $judged {
@@ -243,6 +250,13 @@ proc size::choose {judged} {
             }
             continue
         }
+        if {[dict get $judgement qualifies] && [dict exists $judgement objective]
+            && [dict get $judgement objective] ne ""} {
+            if {[dict get $judgement objective] < [dict get $best objective]} {
+                set chosen $index
+            }
+            continue
+        }
         set key [expr {[dict get $judgement qualifies] ? "score" : "limit_score"}]
         set score [dict get $judgement $key]
         set best_score [dict get $best $key]
@@ -253,6 +267,60 @@ proc size::choose {judged} {
     return $chosen
 }
 
+# Lowest figure of the objective row, "" where no row is the objective or it was not judged
+proc size::objective {rows results} {
+    dict for {name row} $rows {
+        if {[row_field $row objective 0] && [dict exists $results $name worst]} {
+            return [dict get $results $name worst]
+        }
+    }
+    return ""
+}
+
+# The TE comparator's figures that set the double-tail targets, from its committed sizes
+proc size::reference {options folder} {
+    variable reference_rows
+    variable te_rows
+    variable cell
+    set sized $cell
+    use_cell te_comparator
+    try {
+        set rows [dict filter $te_rows script {name row} {expr {$name in $reference_rows}}]
+        set rows [dict map {name row} $rows {dict set row corners tt_1v20_27}]
+        set sizes [read_sizes [dict get $options reference]]
+        file delete -force $folder
+        set netlist [netlist $sizes $folder]
+        set reference_options [dict replace $options corners "" decks [dict get $options reference_decks] keep-going 0 \
+            benches [lsort -unique [lmap {name row} $rows {row_bench $row}]]]
+        lassign [plan $rows $reference_options [dict get $options samples]] runs needs
+        set simulated [simulate [dict create 0 $sizes] [dict create 0 $folder] \
+            [dict create 0 $netlist] $reference_options $runs $needs]
+        set results [judge $rows [dict get $simulated 0 records] [dict get $reference_options benches] ""]
+    } finally {
+        use_cell $sized
+    }
+    return [dict create sizes [dict get $options reference] folder $folder rows $rows results $results]
+}
+
+# Rows with the targets that the reference sets
+proc size::apply_reference {rows reference} {
+    variable reference_targets
+    dict for {name fields} $reference_targets {
+        set value [dict get $reference results $name worst]
+        dict for {field factor} $fields {
+            dict set rows $name $field [expr {$value * $factor}]
+        }
+    }
+    dict for {name row} $rows {
+        foreach field {target floor} {
+            if {[row_field $row $field] eq "reference"} {
+                error "row $name has no reference for its $field"
+            }
+        }
+    }
+    return $rows
+}
+
 proc size::main {arguments} {
     variable usage
     variable root
@@ -261,17 +329,30 @@ proc size::main {arguments} {
     variable status
     variable ngspice
 
+    set position [lsearch -exact $arguments --cell]
+    if {$position >= 0} {
+        if {$position + 1 >= [llength $arguments]} {
+            error "--cell needs a value"
+        }
+        use_cell [lindex $arguments $position+1]
+    }
     if {[lindex $arguments 0] eq "probe"} {
         return [main_probe [lrange $arguments 1 end]]
     }
     if {[lindex $arguments 0] eq "energy"} {
         return [main_energy [lrange $arguments 1 end]]
     }
-    set options [options $arguments [dict create out "" report "" \
-        start [file join $root blocks $cell sizes.tcl] sweep "" work [file join $root build sizing] \
+    # The probe, the energy branches and the faults are the TE comparator's.
+    # The double-tail comparator is judged on 30 samples, as its sizing target is.
+    set te [expr {$cell eq "te_comparator"}]
+    set options [options $arguments [dict create cell $cell reference [file join $root blocks te_comparator sizes.tcl] reference_decks {} \
+        out "" report "" start [file join $root blocks $cell sizes.tcl] \
+        sweep "" \
+        work [file join $root build [expr {$te ? "sizing" : "sizing-dt"}]] \
         jobs 2 benches [lsort -unique [lmap {name row} $rows {row_bench $row}]] corners "" decks {} \
-        samples 30 final-samples 200 probe-corner tt_1v20_27 probe-vcm "" no-probe 0 no-split 0 no-branches 0 no-faults 0 keep-going 0 \
-        ngspice ngspice]]
+        samples 30 final-samples [expr {$te ? 200 : 30}] probe-corner tt_1v20_27 probe-vcm "" \
+        no-probe [expr {!$te}] no-split 0 no-branches [expr {!$te}] no-faults [expr {!$te}] \
+        keep-going 0 ngspice ngspice]]
     foreach name {out report} {
         if {[dict get $options $name] eq ""} {
             error "--$name is required\n$usage"
@@ -285,7 +366,11 @@ proc size::main {arguments} {
     }
     kit
 
-    # Candidates
+    # Candidates. A cell other than the TE comparator has its sweep, follow and require in its
+    # own sweep.tcl, which --sweep then changes.
+    if {!$te} {
+        read_sweep [file join $root blocks $cell sweep.tcl]
+    }
     if {[dict get $options sweep] ne ""} {
         read_sweep [dict get $options sweep]
     }
@@ -295,6 +380,13 @@ proc size::main {arguments} {
     set folders [dict create]
     set netlists [dict create]
     set work [file normalize [dict get $options work]]
+
+    # Targets measured on the TE comparator
+    set reference ""
+    if {!$te} {
+        set reference [reference $options [file join $work reference]]
+        set rows [apply_reference $rows $reference]
+    }
     set index 0
     foreach sizes $list {
         incr index
@@ -318,7 +410,8 @@ proc size::main {arguments} {
         lassign [within_limits $rows [dict get $simulated $index records] [dict get $options benches] \
             [dict get $options corners]] within limit_score
         dict set judged $index [dict create results $results score [score $rows $results] \
-            qualifies [qualifies $rows $results] within $within limit_score $limit_score]
+            qualifies [qualifies $rows $results] within $within limit_score $limit_score \
+            objective [objective $rows $results]]
     }
     if {[dict size $judged] == 0} {
         error "every candidate has a failed run"
@@ -386,7 +479,7 @@ proc size::main {arguments} {
     if {![dict get $options no-faults]} {
         set fault_results [fault_runs $chosen_sizes [file join $chosen_folder faults] $options]
     }
-    set extras [dict create start $start split $split energy $energy faults $fault_results \
+    set extras [dict create start $start split $split energy $energy faults $fault_results reference $reference \
         final_records [expr {[info exists final] ? [dict get $final $chosen records] : {}}]]
 
     write_sizes $chosen_sizes [dict get $options out]
@@ -509,12 +602,29 @@ proc size::report {options candidates folders simulated judged chosen probe prob
     set results [dict get $judgement results]
     set verdict [expr {[dict get $judgement qualifies] ? "meets the target of every row that was run" \
         : "does not meet every target"}]
-    set lines [list "# TE comparator sizing" ""]
+    variable cells
+    variable cell
+    set lines [list "# [dict get $cells $cell title]" ""]
     set count [dict size $candidates]
-    lappend lines "This report was written by blocks/te_comparator/size.tcl from the start point\
+    set command blocks/te_comparator/size.tcl
+    if {$cell ne "te_comparator"} {
+        append command " --cell $cell"
+    }
+    lappend lines "This report was written by $command from the start point\
         [relative [file normalize [dict get $options start]]]. Of $count\
         [expr {$count == 1 ? "candidate" : "candidates"}], [relative [dict get $folders $chosen]]\
         was chosen, and it $verdict." ""
+    if {[dict exists $extras reference] && [dict get $extras reference] ne ""} {
+        lappend lines {*}[reference_report [dict get $extras reference] $rows]
+    }
+    if {[objective $rows $results] ne ""} {
+        dict for {name row} $rows {
+            if {[row_field $row objective 0]} {
+                lappend lines "Among the candidates that meet every binding target, the one with the lowest\
+                    worst $name was chosen." ""
+            }
+        }
+    }
     set missing {}
     dict for {name result} $results {
         if {[dict get $result status] eq "not run"} {
@@ -606,6 +716,20 @@ proc size::report {options candidates folders simulated judged chosen probe prob
     } elseif {$probe_error ne ""} {
         lappend lines "## Latch expressions" "" "The probe of the chosen point failed: $probe_error" ""
     }
+    return $lines
+}
+
+proc size::reference_report {reference rows} {
+    variable reference_targets
+    set lines [list "## Reference" "" \
+        "The targets of the offset_sigma and energy rows come from the TE comparator at its sizes in\
+        [relative [file normalize [dict get $reference sizes]]], run in the same study at tt_1v20_27." "" \
+        "| Row | TE comparator | Crossing | Run | Double-tail target |" "|---|---|---|---|---|"]
+    dict for {name result} [dict get $reference results] {
+        lappend lines [format "| %s | %s | %s | %s | %s |" $name [number_text [dict get $result worst]] \
+            [dict get $result crossing] [relative [dict get $result run]] [target_text [dict get $rows $name]]]
+    }
+    lappend lines ""
     return $lines
 }
 

@@ -9,7 +9,7 @@ namespace eval size {
     # Delay and sign are also judged at the cold corners of the CLK1 window, where a late CLK1
     # would leave no B difference to decide on. b_diff is printed beside the window: it is small
     # when CLK1 comes early, before B has moved, which is not a failure, so it decides nothing.
-    variable rows {
+    variable te_rows {
         delay {figure transient.delay_ps kind max limit 350 target 315 unit ps binding 1
             corners {ss_1v08_m40 ss_1v08_125 fs_1v08_m40 tt_1v08_m40 sf_1v08_m40 fs_1v32_m40 ff_1v32_m40}}
         energy {figure transient.energy_fj kind max limit 150 target 140 unit fJ binding 1
@@ -28,6 +28,36 @@ namespace eval size {
             corners {ff_1v32_125 ff_1v08_125}}
         kickback {figure kickback.kickback_mv kind max limit 10 target 10 unit mV binding 0
             corners {ff_1v32_m40 ff_1v32_125}}
+    }
+    variable rows $te_rows
+
+    # The double-tail reference is sized to the TE comparator's offset sigma at tt within 10 %, and
+    # for the lowest delay at no more energy than the TE comparator draws. Those two targets are
+    # measured on the committed TE sizes in the same run (reference_rows), and the delay row is
+    # the objective among the candidates that meet every binding row.
+    variable dt_rows {
+        delay {figure transient.delay_ps kind max limit 350 target "" unit ps binding 0 objective 1
+            corners {tt_1v20_27 ss_1v08_m40 ss_1v08_125 ff_1v32_m40 ff_1v32_125 ff_1v08_125}}
+        energy {figure transient.energy_fj kind max limit 150 target reference unit fJ binding 1
+            corners {tt_1v20_27}}
+        sign {figure transient.sign_ratio kind min limit 0.5 target 0.6 unit "" binding 1
+            corners {tt_1v20_27 ss_1v08_m40 ss_1v08_125 ff_1v32_m40 ff_1v32_125 ff_1v08_125}}
+        offset_sigma {figure offset.offset_mv kind sigma limit 8 target reference floor reference
+            unit mV binding 1 corners {tt_1v20_27}}
+        offset_3sigma {figure offset.offset_mv kind 3sigma limit 24 target 24 unit mV binding 1
+            corners {tt_1v20_27}}
+        leakage {figure leakage.idd_ua kind max limit 1 target "" unit uA binding 0
+            corners {ff_1v32_125 ff_1v08_125}}
+        kickback {figure kickback.kickback_mv kind max limit 10 target "" unit mV binding 0
+            corners {ff_1v32_m40}}
+    }
+
+    # Rows of the TE comparator run for the reference, and how each sets a double-tail target:
+    # the TE figure times the factor, for the named field of the named row
+    variable reference_rows {energy offset_sigma}
+    variable reference_targets {
+        energy {target 1.0}
+        offset_sigma {target 1.1 floor 0.9}
     }
 }
 
@@ -161,6 +191,11 @@ proc size::judge_row {row records} {
             min { set margin [expr {$worst - $level}] }
             3sigma { set margin [expr {$level - abs($worst)}] }
         }
+        # A floor makes the target a band: the figure must not fall below it either.
+        set floor [row_field $row floor]
+        if {$bound eq "target" && $floor ne ""} {
+            set margin [expr {min($margin, $worst - $floor)}]
+        }
         dict set result margin_$bound $margin
     }
 
@@ -278,6 +313,14 @@ proc size::number_text {value} {
     return [format %.4g $value]
 }
 
+proc size::target_text {row} {
+    set target [number_text [row_field $row target]]
+    if {[row_field $row floor] ne ""} {
+        return "[number_text [dict get $row floor]] to $target"
+    }
+    return $target
+}
+
 proc size::margin_table {rows results} {
     variable root
     set lines [list "| Row | Figure | Worst | Crossing | Limit | Target | Margin to limit | Margin to target | Status | Run |" \
@@ -290,7 +333,7 @@ proc size::margin_table {rows results} {
             append figure " ($unit)"
         }
         if {[dict get $result status] eq "not run"} {
-            lappend lines "| $name | $figure | | | [number_text [row_field $row limit]] | [number_text [dict get $row target]] | | | not run | |"
+            lappend lines "| $name | $figure | | | [number_text [row_field $row limit]] | [target_text $row] | | | not run | |"
             continue
         }
         set run [dict get $result run]
@@ -303,7 +346,7 @@ proc size::margin_table {rows results} {
         }
         lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" $name $figure \
             [number_text [dict get $result worst]] [dict get $result crossing] \
-            [number_text [row_field $row limit]] [number_text [dict get $row target]] \
+            [number_text [row_field $row limit]] [target_text $row] \
             [number_text [dict get $result margin_limit]] [number_text [dict get $result margin_target]] \
             $status $run]
     }

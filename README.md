@@ -15,9 +15,10 @@ The library is proved on a two-stage dynamic comparator with a transconductance-
 | current mirror (diode-connected reference, ratio N, interleaved) | primitives/mirror.tcl | built, three cases |
 
 The TE comparator (blocks/te_comparator/) exists as an xschem schematic and symbol, with every size
-in one generated file, sizes.tcl, written by the sizing script size.tcl. It has no layout yet, so
-sign-off holds every row of its specification on the schematic netlist. The conventional
-double-tail comparator is not built yet.
+in one generated file, sizes.tcl, written by the sizing script size.tcl. The conventional
+double-tail comparator (blocks/dt_comparator/) has the same pins and is sized by the same script to
+the TE comparator's offset sigma. Neither has a layout yet, so sign-off holds every row of their
+specifications on the schematic netlists. doc/comparator_study.md compares the two.
 
 ## Set-up and use
 
@@ -39,10 +40,11 @@ the Debian packages the machine may lack, checks the tools, calls `make test` an
 
 Other targets: `make primitives` (one Magic process and folder per case under build/primitives/),
 `make blocks` (the comparator netlists from their schematics and sizes.tcl), `make benches` (every
-testbench in benches/ netlisted for each comparator), `make sizing` (the sizing study, by hand and
-outside CI, 51 minutes with SIZING_JOBS=6 on six cores),
-`make datasheet` (the CACE datasheet of the TE comparator, by hand
-outside CI), `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
+testbench in benches/ netlisted for each comparator), `make sizing` and `make sizing-dt` (the sizing studies of the two comparators, by hand and
+outside CI, 51 and 7 minutes with SIZING_JOBS=6 on six cores),
+`make datasheet` and `make datasheet-dt` (the CACE datasheets, by hand outside CI), `make gm-eff`
+(the g_m,eff runs of both comparators, their check and doc/plots/gm_eff.png), `make study`
+(doc/comparator_study.md, by hand after sign-off and `make gm-eff`), `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on
 every built cell), `make dummy-check` (checks/dummy_check.py on every built cell), `make rule-check` (checks/rule_check.py on every built cell), `make release` (the
 release run of the library, outside CI) and `make clean`. primitives/library.tcl sources the drawing
 helpers and every generator in order, and the build, the bench writers and the tests all read it.
@@ -209,6 +211,13 @@ the sizes of sizes.tcl written in. Every simulation runs in its own folder with 
 | common_mode_range | transient, 19 Vcm from 0.3 V to VDD | lowest at most 0.7 V, highest at least VDD - 0.1 V (cace/scripts/common_mode_range.py) |
 | leakage | leakage at ff, 125 C | 1 uA with CLK low |
 | supply_current | leakage at every condition | printed, CLK low and CLK high |
+
+`make datasheet-dt` runs `cace/dt_comparator.yaml`, with the same parameters and conditions, on
+forms that make writes into build/cace/dt_comparator/ with the double-tail symbol in place of the
+TE's (`cace/derive.tcl bench --cell dt_comparator`), and writes
+[doc/datasheets/dt_comparator.md](doc/datasheets/dt_comparator.md). `cace/narrow.py` cuts either
+datasheet down to one parameter at the conditions given, with several values a condition if asked,
+and `--without-script` leaves out a parameter's script for a run of fewer samples than it needs.
 
 CI runs the delay parameter alone at tt, 1.2 V and 27 C (`make cace-short`), and
 `checks/cace_delay.py` holds its delay at Vcm = 1.1 V within 2 % of the transient bench's in the
