@@ -382,6 +382,25 @@ def offset_sigma(signoff):
 
 # g_m,eff summary
 
+# Cross-coupled devices of one side of each latch, whose widths set its g_m,eff
+LATCH_DEVICES = {"te_comparator": ("M0", "M4"), "dt_comparator": ("M0", "M2")}
+
+
+def latch_width(cell, root=ROOT):
+    """Total width in um of one side's cross-coupled devices, from the cell's sizes.tcl."""
+    path = root / "blocks" / cell / "sizes.tcl"
+    if not path.is_file():
+        raise StudyError(f"{shown(path)} is missing")
+    sizes = dict(re.findall(r"^\s*variable\s+(\S+)\s+(\S+)\s*$", path.read_text(), re.M))
+    width = 0.0
+    for device in LATCH_DEVICES[cell]:
+        try:
+            width += float(sizes[f"{device}_w"]) * int(sizes[f"{device}_nf"])
+        except (KeyError, ValueError):
+            raise StudyError(f"{shown(path)}: no width or finger count of {device}") from None
+    return width
+
+
 def read_gm_eff(path, plot):
     path, plot = Path(path), Path(plot)
     if not path.is_file():
@@ -670,6 +689,17 @@ def document(runs, signoffs, gm_eff, work, plots, gm_eff_plot, out, commit):
                    [[short[cell]] + [number(gm_eff[cell][key]) for key in GM_EFF_KEYS] for cell in (te, dt)],
                    [":--"] + ["--:"] * len(GM_EFF_KEYS))
     lines += ["", f"Run: {gm_eff['run']}.", ""]
+    widths = {cell: latch_width(cell) for cell in (te, dt)}
+    density = {cell: gm_eff[cell]["peak_us"] / widths[cell] for cell in (te, dt)}
+    lines += [
+        f"The peak of the TE curve is {number(gm_eff[te]['peak_us'] / gm_eff[dt]['peak_us'], 3)} times the "
+        f"DT's, where the paper reports about 3 times. The two latches are not of similar size here, because the "
+        f"DT was sized for its lowest delay within the TE's energy: one side's cross-coupled devices are "
+        f"{number(widths[dt], 3)} um wide in the DT and {number(widths[te], 3)} um in the TE (blocks/*/sizes.tcl). "
+        f"Per um of that width the peak is {number(density[te], 3)} uS/um in the TE and {number(density[dt], 3)} "
+        f"uS/um in the DT, {number(density[te] / density[dt], 3)} times.",
+        "",
+    ]
 
     lines += [
         "## References",

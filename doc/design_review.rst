@@ -107,7 +107,8 @@ four feasibility probes of the comparator in the kit.
        binding row is measured by a bench.
      - The offset rows and the sign row of the double-tail comparator gate, and it is sized to the
        same offset sigma as the TE comparator.
-     - ``signoff run signoff/dt_comparator.toml``, in the double-tail comparator issue.
+     - ``signoff run signoff/dt_comparator.toml``: offset_sigma 6.47 mV against the TE
+       comparator's 6.63 mV, offset_3sigma and sign gate, and the other rows are printed.
    * - R8
      - serious
      - A row that is out of reach can stand at a release only when its locked row names three
@@ -258,7 +259,7 @@ These findings are not closed by a run yet:
   recorded attempts.
 - R4 and R17: the energy allowance for wiring is set against the first extraction, which needs the
   layout.
-- R7 and R8: the double-tail configuration and the comparators' release runs are not built yet.
+- R8: the comparators' release runs are not built yet.
 - R14: offset at fs, 1.08 V, -40 C and ss, 1.08 V, 125 C misses the 8 mV and 24 mV rows over 200
   samples, so the release run will miss them.
 

@@ -197,3 +197,14 @@ def test_gm_eff_summary_lacking_a_figure_fails(tmp_path):
     plot.write_bytes(b"")
     with pytest.raises(StudyError, match="dt.from_growth_us"):
         study.read_gm_eff(broken, plot)
+
+
+def test_latch_width_from_sizes(tmp_path):
+    folder = tmp_path / "blocks" / "dt_comparator"
+    folder.mkdir(parents=True)
+    (folder / "sizes.tcl").write_text("namespace eval dt_comparator {\n    variable M0_w 3.6\n    variable M0_nf 1\n"
+                                      "    variable M2_w 0.6\n    variable M2_nf 2\n}\n")
+    assert study.latch_width("dt_comparator", root=tmp_path) == pytest.approx(4.8)
+    (folder / "sizes.tcl").write_text("namespace eval dt_comparator {\n    variable M0_w 3.6\n}\n")
+    with pytest.raises(StudyError, match="M0"):
+        study.latch_width("dt_comparator", root=tmp_path)
