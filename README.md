@@ -29,7 +29,7 @@ tcllib, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and the sign-off comman
 
 ```
 make          # builds every primitive case and bench deck, then runs signoff on each configuration
-make test     # what CI runs: build, pytest, KLayout LVS, ring, dummy and rule checks, signoff and a short CACE job, all from source
+make test     # what CI runs: build, pytest, KLayout LVS, ring, dummy and rule checks, the g_m,eff check, signoff and a short CACE job, all from source
 ```
 
 make sets up its own Python in `.venv/` (pytest and CACE at the versions of `requirements.txt`,
@@ -187,6 +187,30 @@ and common mode it was run at, the offset sigma of each device group with the ot
 mismatch off, the energy of each VDD branch, and the faults that change sizes.tcl planted on the
 chosen point. `tclsh blocks/te_comparator/size.tcl energy` prints the branch energies of the
 committed sizes alone, and `size.tcl probe` the latch expressions.
+
+## Double-tail comparator
+
+blocks/dt_comparator/ holds the conventional double-tail comparator, its device table and the
+primitive each group will be drawn with (README.md there). Its inner nets follow the TE comparator,
+so the same testbenches probe both: BP and BN are the preamplifier outputs and CLK1 is the clock that
+starts the latch, CLK inverted for the PMOS latch tail. The transient and noise benches take the
+first CLK1 edge after CLK in either direction. make netlists every bench for it from a copy with its
+own symbol, and the noise bench's replica pair takes its input pair M6-7.
+
+`make sizing-dt` runs size.tcl with `--cell dt_comparator`. It first runs the TE comparator's
+offset (30 seeds) and transient benches at tt_1v20_27 on blocks/te_comparator/sizes.tcl, sets the
+double-tail offset_sigma target to within 10 % of that sigma and its energy target to the TE's
+energy, and then chooses, among the candidates of blocks/dt_comparator/sweep.tcl that meet every
+binding row, the one with the lowest worst delay over the six corners of the short run.
+blocks/dt_comparator/sizing.md is its report, with both sigmas and their runs, and sizing_sweep.md
+the report of the wider first sweep (sweep_broad.tcl).
+
+`signoff/dt_comparator.toml` holds it on its schematic with the locked limits, which gate its
+offset and sign rows and print the others. `make gm-eff` runs benches/gm_eff.sch on both
+comparators and checks/gm_eff.py holds each g_m,eff curve, where the output difference reaches
+50 mV, within 5 % of C_out / tau of its growth (plus the conductance lost on the output node), and
+draws doc/plots/gm_eff.png. `make study` writes doc/comparator_study.md from both sign-off
+reports, the g_m,eff summary and its own transient runs at tt against VDD and Vcm.
 
 ## Datasheet
 
