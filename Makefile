@@ -117,7 +117,7 @@ CACE_FORMS := $(foreach bench,$(CACE_BENCHES),build/cace/templates/$(bench).sch)
 # The double-tail comparator's forms, netlist and runs stay in a folder of their own.
 CACE_DT := build/cace/dt_comparator
 CACE_DT_FORMS := $(foreach bench,$(CACE_BENCHES),$(CACE_DT)/templates/$(bench).sch) \
-    $(CACE_DT)/schematic/dt_comparator.sch $(CACE_DT)/schematic/dt_comparator.sym
+    $(CACE_DT)/schematic/dt_comparator.sch $(CACE_DT)/schematic/dt_comparator.sym $(CACE_DT)/dt_comparator.yaml
 CACE_JOBS ?= $(shell nproc)
 CACE := $(VENV)/bin/cace
 CACE_FLAGS := --max-runs 1 --no-progress-bar
@@ -150,6 +150,11 @@ $(CACE_DT)/schematic/dt_comparator.sym: blocks/dt_comparator/dt_comparator.sym
 	mkdir -p $(dir $@)
 	cp $< $@
 
+# The TE comparator's datasheet with the double-tail comparator's name, pins and folders
+$(CACE_DT)/dt_comparator.yaml: cace/te_comparator.yaml cace/dt_comparator.changes.yaml cace/variant.py $(VENV_STAMP)
+	mkdir -p $(dir $@)
+	$(PYTHON) cace/variant.py cace/te_comparator.yaml cace/dt_comparator.changes.yaml $@
+
 # CI's short job: the delay parameter at tt, 1.2 V and 27 C, at the bench's three Vcm
 build/cace/te_comparator_short.yaml: cace/te_comparator.yaml cace/narrow.py $(VENV_STAMP)
 	mkdir -p $(dir $@)
@@ -181,8 +186,8 @@ datasheet: blocks $(CACE_FORMS) $(VENV_STAMP) | $(XSCHEM_HOME)
 datasheet-dt: blocks $(CACE_DT_FORMS) $(VENV_STAMP) | $(XSCHEM_HOME)
 	rm -rf $(CACE_DT)/runs/full
 	echo "$(DATASHEET_COMMIT)" > $(CACE_DT)/full.commit
-	$(CACE) cace/dt_comparator.yaml -j $(CACE_JOBS) --run-path $(CACE_DT)/runs/full $(CACE_FLAGS) --no-plot --nofail
-	$(PYTHON) cace/datasheet.py --run $(CACE_DT)/runs/full --datasheet cace/dt_comparator.yaml \
+	$(CACE) $(CACE_DT)/dt_comparator.yaml -j $(CACE_JOBS) --run-path $(CACE_DT)/runs/full $(CACE_FLAGS) --no-plot --nofail
+	$(PYTHON) cace/datasheet.py --run $(CACE_DT)/runs/full --datasheet $(CACE_DT)/dt_comparator.yaml \
 	    --out doc/datasheets/dt_comparator.md \
 	    --command "make datasheet-dt CACE_JOBS=$(CACE_JOBS)" --commit "$$(cat $(CACE_DT)/full.commit)"
 

@@ -10,7 +10,8 @@ import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "cace" / "te_comparator.yaml"
-DT_DATASHEET = ROOT / "cace" / "dt_comparator.yaml"
+# written by make cace-forms from cace/te_comparator.yaml and cace/dt_comparator.changes.yaml
+DT_DATASHEET = ROOT / "build" / "cace" / "dt_comparator" / "dt_comparator.yaml"
 
 
 def load(path):

@@ -316,8 +316,13 @@ def test_unquoted_tcleval(tmp_path):
 
 
 # Datasheet against the derived benches
+# The double-tail datasheet is written by make cace-forms with cace/variant.py.
+DATASHEETS = {"te_comparator": ROOT / "cace" / "te_comparator.yaml",
+              "dt_comparator": ROOT / "build" / "cace" / "dt_comparator" / "dt_comparator.yaml"}
+
+
 def datasheet(cell):
-    return yaml.safe_load((ROOT / "cace" / f"{cell}.yaml").read_text())
+    return yaml.safe_load(DATASHEETS[cell].read_text())
 
 
 def ngspice_tools(cell="te_comparator"):

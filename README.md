@@ -236,9 +236,11 @@ the sizes of sizes.tcl written in. Every simulation runs in its own folder with 
 | leakage | leakage at ff, 125 C | 1 uA with CLK low |
 | supply_current | leakage at every condition | printed, CLK low and CLK high |
 
-`make datasheet-dt` runs `cace/dt_comparator.yaml`, with the same parameters and conditions, on
-forms that make writes into build/cace/dt_comparator/ with the double-tail symbol in place of the
-TE's (`cace/derive.tcl bench --cell dt_comparator`), and writes
+`make datasheet-dt` runs the double-tail datasheet, which make writes into
+build/cace/dt_comparator/ from `cace/te_comparator.yaml` with the name, pins and folders of
+`cace/dt_comparator.changes.yaml` (`cace/variant.py`), so both comparators keep one set of
+parameters and conditions. Its forms are made there too, with the double-tail symbol in place of
+the TE's (`cace/derive.tcl bench --cell dt_comparator`), and it writes
 [doc/datasheets/dt_comparator.md](doc/datasheets/dt_comparator.md). `cace/narrow.py` cuts either
 datasheet down to one parameter at the conditions given, with several values a condition if asked,
 and `--without-script` leaves out a parameter's script for a run of fewer samples than it needs.
