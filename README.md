@@ -41,7 +41,7 @@ the Debian packages the machine may lack, checks the tools, calls `make test` an
 Other targets: `make primitives` (one Magic process and folder per case under build/primitives/),
 `make blocks` (the comparator netlists from their schematics and sizes.tcl), `make benches` (every
 testbench in benches/ netlisted for each comparator), `make sizing` and `make sizing-dt` (the sizing studies of the two comparators, by hand and
-outside CI, 51 and 7 minutes with SIZING_JOBS=6 on six cores),
+outside CI; doc/ci_timing.md gives their times),
 `make datasheet` and `make datasheet-dt` (the CACE datasheets, by hand outside CI), `make gm-eff`
 (the g_m,eff runs of both comparators, their check and doc/plots/gm_eff.png), `make study`
 (doc/comparator_study.md, by hand after sign-off and `make gm-eff`), `make lvs-klayout` (the kit's run_lvs.py on every case), `make ring-check` (checks/ring_check.py on

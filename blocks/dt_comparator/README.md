@@ -35,5 +35,7 @@ M0-1 below M11.
 Sizes live in `sizes.tcl`, written by `make sizing-dt` (blocks/te_comparator/size.tcl
 --cell dt_comparator with the sweep in `sweep.tcl`). The schematic reads them when it is netlisted.
 `dt_comparator.sch` is typed out by `schematic.sh` from its device list, so a change of topology is
-made there. The sizing and its margins are in `sizing.md`, the comparison with the TE comparator in
+made there. The sizing and its margins are in `sizing.md`. `sizing_sweep.md` is the report of the
+first, wider sweep (`sweep_broad.tcl`), run while `sizes.tcl` still held the start point that is now
+kept as tests/cases/size/dt_start.tcl, so the start it names is that one. The comparison with the TE comparator is in
 doc/comparator_study.md and the datasheet in doc/datasheets/dt_comparator.md.
