@@ -85,9 +85,44 @@ proc diffpair_case {name p} {
                   [list "alter i${name}_tail dc = 2 * \$${name}_id" \
                         "alter r${name}_la = 0.3 / \$${name}_id" \
                         "alter r${name}_lb = 0.3 / \$${name}_id"]]
+    lappend lines {*}[drain_copies $name $type]
     set figure [list "meas dc ${name}_balance when v(${name}_diff) = 0" \
-                     "let offset_uv = 1e6 * ${name}_balance" "print offset_uv"]
+                     "let offset_uv = 1e6 * ${name}_balance" "print offset_uv" \
+                     "let drain_cap_da_ff = \$${name}_cda" "print drain_cap_da_ff" \
+                     "let drain_cap_db_ff = \$${name}_cdb" "print drain_cap_db_ff" \
+                     "let drain_cap_mismatch_pct = 100 * (\$${name}_cda / \$${name}_cdb - 1)" \
+                     "print drain_cap_mismatch_pct"]
     return [list $lines $setup $bias {} $figure]
+}
+
+# Two more copies of the pair for the drain capacitances, each terminal held at the first copy's
+# bias by a controlled source, and 1 V of AC on DA in one copy and on DB in the other. The
+# capacitance is read from the imaginary part of the source current at 1 GHz.
+proc drain_copies {name type} {
+    set bulk [expr {$type eq "nmos" ? 0 : "${name}_vdd"}]
+    set lines {}
+    foreach copy {a b} {
+        set nodes {}
+        foreach pin {da db ga gb s} {
+            set node ${name}_${copy}_$pin
+            lappend nodes $node
+            set held ${name}_${copy}_${pin}_held
+            lappend lines "E${name}_${copy}_$pin $held 0 ${name}_$pin 0 1"
+            set ac [expr {$pin eq "d$copy" ? "ac 1" : ""}]
+            lappend lines [string trimright "V${name}_${copy}_$pin $node $held dc 0 $ac"]
+        }
+        lappend lines "X${name}_$copy [join $nodes " "] $bulk $name"
+    }
+    return $lines
+}
+
+proc drain_capacitance {name} {
+    set lines {}
+    foreach copy {a b} {
+        lappend lines "let ${name}_cd$copy = -1e15 * imag(i(v${name}_${copy}_d$copy)) / (2 * pi * 1e9)" \
+                      "set ${name}_cd$copy = \$&${name}_cd$copy"
+    }
+    return $lines
 }
 
 # Cross-coupled pair: both drains held at the rail that the pair pulls away from, 20 fF on each,
@@ -227,6 +262,10 @@ if {[llength $steps]} {
     puts [join $judges \n]
     puts "end"
 } elseif {$bench eq "diffpair"} {
+    puts "ac lin 1 1e9 1e9"
+    foreach path [lrange $argv 1 end] {
+        puts [join [drain_capacitance [file rootname [file tail $path]]] \n]
+    }
     puts "dc vvid -0.02 0.02 0.0001"
 } else {
     puts "op"

@@ -10,7 +10,7 @@ namespace eval diffpair {
         set p [mosarray::wrapper_params diffpair $defaults $user AB/]
         set devices [list A [list nf [dict get $p nfa] d DA g GA s S] \
                           B [list nf [dict get $p nfb] d DB g GB s S]]
-        dict set p array [mosarray::wrapped $p $devices]
+        dict set p array [mosarray::wrapped $p $devices {rows facing tracks source_apart}]
         return $p
     }
 

@@ -120,7 +120,7 @@ namespace eval guardring {
             }
         }
         draw::paint_shapes $shapes
-        draw::label_pins $pins
+        draw::label_pins $pins [concat $inner_shapes $shapes]
         return [netlist $cell $ports $inner $inner_ports]
     }
 

@@ -3,6 +3,7 @@
 namespace eval mosarray {
     variable defaults {
         type nmos w 1.0 l 0.13 pattern A dummies 1 bulk B strap_w 0.3 strap m2
+        rows stacked tracks devices
     }
 
     # cell geometry beyond the rules
@@ -19,7 +20,7 @@ namespace eval mosarray {
         variable defaults
         set p [dict merge $defaults $user]
         foreach key [dict keys $p] {
-            if {$key ni {generator type w l devices pattern dummies bulk strap_w strap}} {
+            if {$key ni {generator type w l devices pattern dummies bulk strap_w strap rows tracks}} {
                 error "mosarray: unknown parameter $key"
             }
         }
@@ -34,6 +35,12 @@ namespace eval mosarray {
         }
         if {[dict get $p strap] ne "m2"} {
             error "mosarray: only Metal2 straps are drawn"
+        }
+        if {[dict get $p rows] ni {stacked facing}} {
+            error "mosarray: rows must be stacked or facing, not [dict get $p rows]"
+        }
+        if {[dict get $p tracks] ni {devices source_apart}} {
+            error "mosarray: tracks must be devices or source_apart, not [dict get $p tracks]"
         }
         foreach key {w l strap_w} {
             set value [dict get $p $key]
@@ -99,8 +106,8 @@ namespace eval mosarray {
         return $p
     }
 
-    proc wrapped {p devices} {
-        set array [dict create devices $devices bulk B]
+    proc wrapped {p devices {form {}}} {
+        set array [dict merge [dict create devices $devices bulk B] $form]
         foreach key {type w l pattern dummies strap_w} {
             dict set array $key [dict get $p $key]
         }
@@ -254,11 +261,11 @@ namespace eval mosarray {
 
     # Nets whose x extents come closer than space share no slot. Each net takes the
     # lowest slot free of conflict, so nets side by side (the A and B halves of AB) share one.
-    proc slots {nets extents space} {
+    proc slots {nets extents space {lowest {}}} {
         set slots {}
         foreach net $nets {
             lassign [dict get $extents $net] x0 x1
-            set slot 0
+            set slot [expr {[dict exists $lowest $net] ? [dict get $lowest $net] : 0}]
             while 1 {
                 set free 1
                 foreach {other other_slot} $slots {
@@ -288,6 +295,27 @@ namespace eval mosarray {
             return [list [expr {$x0 - $grow}] $x1]
         }
         return [list $x0 [expr {$x1 + $grow}]]
+    }
+
+    # With source_apart the source tracks come first, nearest the diffusion, and the drain tracks
+    # one empty slot further on, so that a pair's drains couple little to its tail node.
+    proc track_slots {p tracks extents space} {
+        if {[dict get $p tracks] eq "devices"} {
+            return [slots $tracks $extents $space]
+        }
+        set drains {}
+        dict for {name device} [dict get $p devices] {
+            lappend drains [dict get $device d]
+        }
+        set sources [lmap net $tracks {expr {$net in $drains ? [continue] : $net}}]
+        set taken [slots $sources $extents $space]
+        set first [expr {[llength $sources] ? [tcl::mathfunc::max {*}[dict values $taken]] + 2 : 0}]
+        set lowest {}
+        foreach net $tracks {
+            if {$net ni $sources} { dict set lowest $net $first }
+        }
+        return [slots [concat $sources [lmap net $tracks {expr {$net in $sources ? [continue] : $net}}]] \
+                    $extents $space $lowest]
     }
 
     # One row with the bottom of its device diffusion at y = 0. Besides its shapes it gives
@@ -396,7 +424,7 @@ namespace eval mosarray {
         set strip_top [expr {$w - $rules::cnt_act_enc + $rules::m1_cnt_endcap}]
         set m1_inset [expr {$rules::cnt_act_enc - $rules::m1_cnt_endcap}]
         set track_space [expr {$strap_w > $rules::m2_wide ? $rules::m2_wide_space : $rules::m2_space}]
-        set track_slot [slots $tracks $track_reach [expr {$track_space + $margin}]]
+        set track_slot [track_slots $p $tracks $track_reach [expr {$track_space + $margin}]]
         set track_pitch [expr {$strap_w + $track_space}]
         set track_count [expr {[llength $tracks] ? [tcl::mathfunc::max {*}[dict values $track_slot]] + 1 : 0}]
         set first_top [expr {$strip_top - $rules::v1_m1_endcap}]
@@ -447,6 +475,9 @@ namespace eval mosarray {
                 if {$dummy} continue
                 if {$net eq $bulk} {
                     set bottom [expr {$rail_bottom + $m1_inset}]
+                } elseif {[dict exists $track_y $net]} {
+                    set bottom [expr {min($rules::cnt_act_enc - $rules::m1_cnt_endcap,
+                                          [lindex [dict get $track_y $net] 0] - $rules::v1_m1_endcap)}]
                 } else {
                     set bottom $strip_bottom
                 }
@@ -539,6 +570,38 @@ namespace eval mosarray {
                           [expr {$centre + $cnt / 2.0}] $pc_top]]
     }
 
+    # A row upside down about the middle of its diffusion, so that it faces the row above
+    proc turn_row {built w} {
+        set turned {}
+        foreach shape [dict get $built shapes] {
+            if {[lindex $shape 0] eq "rect"} {
+                lassign $shape kind layer x0 y0 x1 y1
+                lappend turned [draw::rect $layer $x0 [expr {$w - $y1}] $x1 [expr {$w - $y0}]]
+            } else {
+                lassign $shape kind name layer x0 y0 x1 y1
+                lappend turned [draw::pin $name $layer $x0 [expr {$w - $y1}] $x1 [expr {$w - $y0}]]
+            }
+        }
+        dict set built shapes $turned
+        foreach key {straps tracks} {
+            set rects {}
+            dict for {net rect} [dict get $built $key] {
+                dict set rects $net [turn_rect $rect $w]
+            }
+            dict set built $key $rects
+        }
+        foreach key {rail well} {
+            dict set built $key [turn_rect [dict get $built $key] $w]
+        }
+        return $built
+    }
+
+    proc turn_rect {rect w} {
+        if {![llength $rect]} { return {} }
+        lassign $rect x0 y0 x1 y1
+        return [list $x0 [expr {$w - $y1}] $x1 [expr {$w - $y0}]]
+    }
+
     proc shift_rect {rect dy} {
         if {![llength $rect]} { return {} }
         lassign $rect x0 y0 x1 y1
@@ -563,12 +626,16 @@ namespace eval mosarray {
         set sides [jumpers $p]
         set row_count [llength [split [dict get $p pattern] /]]
         set multirow [expr {$row_count > 1}]
+        set facing [expr {[dict get $p rows] eq "facing"}]
 
         # rows stacked upwards, every row the same way up
         set rows {}
         set top 0
         for {set row 0} {$row < $row_count} {incr row} {
-            set built [row_layout $p $row $sides $multirow]
+            set built [row_layout $p $row $sides [expr {$multirow && !$facing}]]
+            if {$facing && $row % 2 == 0} {
+                set built [turn_row $built [dict get $p w]]
+            }
             if {$row > 0} {
                 set bottom [lindex [draw::bbox [dict get $built shapes]] 1]
                 set dy [expr {$top + $row_gap - $bottom}]
@@ -665,14 +732,30 @@ namespace eval mosarray {
             set pitch [expr {$rules::m3_width + $rules::m3_space + 2 * $margin}]
             set middle [expr {([dict get [lindex $rows 0] xmin] + [dict get [lindex $rows 0] xmax]) / 2.0}]
             set v2_half [expr {$rules::v2_width / 2.0 + $rules::v2_m2_enc}]
+            # Facing rows keep a free pitch between risers, because there they are longest.
+            if {$facing} {
+                set pitch [expr {2 * $pitch}]
+            }
             set index 0
             foreach net $shared {
                 set centre [expr {$middle + ($index - ([llength $shared] - 1) / 2.0) * $pitch}]
+                incr index
                 set ys {}
+                set row -1
                 foreach built $rows {
+                    incr row
                     if {![dict exists [dict get $built tracks] $net]} continue
                     lassign [dict get $built tracks $net] t0 ty0 t1 ty1
                     set ty [expr {($ty0 + $ty1) / 2.0}]
+
+                    # a track too short for its riser runs on to it
+                    set need0 [expr {$centre - $v2_half - $rules::v2_m2_endcap}]
+                    set need1 [expr {$centre + $v2_half + $rules::v2_m2_endcap}]
+                    if {$need0 < $t0 || $need1 > $t1} {
+                        set track [list [expr {min($t0, $need0)}] $ty0 [expr {max($t1, $need1)}] $ty1]
+                        lappend shapes [draw::rect m2 {*}$track]
+                        lset rows $row [dict set built tracks $net $track]
+                    }
                     lappend shapes [draw::rect v2 [expr {$centre - $v2_half}] [expr {$ty - $v2_half}] \
                                         [expr {$centre + $v2_half}] [expr {$ty + $v2_half}]]
                     set reach [expr {$rules::v2_width / 2.0 + $rules::m3_v2_endcap}]
@@ -681,7 +764,6 @@ namespace eval mosarray {
                 set half [expr {$rules::m3_width / 2.0}]
                 lappend shapes [draw::rect m3 [expr {$centre - $half}] [tcl::mathfunc::min {*}$ys] \
                                     [expr {$centre + $half}] [tcl::mathfunc::max {*}$ys]]
-                incr index
             }
         }
 

@@ -474,3 +474,105 @@ def test_build_stops_on_a_wrong_ring_kind(tmp_path):
     assert result.returncode != 0
     assert "build failed: guardring: a nwell ring does not belong around nmos" in result.stderr
     assert not (tmp_path / "build" / "guardring_test" / "guardring_test.gds").exists()
+
+
+# facing rows and source tracks apart, as the differential pair draws them
+def rotated(records, centre_x, centre_y):
+    turned = []
+    for record in records:
+        *label, x0, y0, x1, y1 = record
+        turned.append((*[SWAP.get(word, word) for word in label],
+                       2 * centre_x - x1, 2 * centre_y - y1, 2 * centre_x - x0, 2 * centre_y - y0))
+    return turned
+
+
+def centre(drawn):
+    rects = [shape for shape in drawn if shape[0] == "rect"]
+    xs = [float(value) for shape in rects for value in (shape[2], shape[4])]
+    ys = [float(value) for shape in rects for value in (shape[3], shape[5])]
+    return (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+
+
+@pytest.mark.parametrize("name", ["diffpair_n_w0p75_nf8", "diffpair_n_w2_nf4", "diffpair_p_w1_nf4"])
+def test_diffpair_turns_onto_itself_with_a_and_b_exchanged(tmp_path, name):
+    drawn = shapes(case_params(name), tmp_path)
+    kept = records(drawn, {shape[1] for shape in drawn if shape[0] == "rect"}, pins=False)
+    assert unmatched(kept, rotated(kept, *centre(drawn))) == []
+
+
+def test_diffpair_with_a_planted_half_is_no_longer_symmetric(tmp_path):
+    drawn = shapes(case_params("diffpair_n_w0p75_nf8", nfb=4), tmp_path)
+    kept = records(drawn, {shape[1] for shape in drawn if shape[0] == "rect"}, pins=False)
+    assert unmatched(kept, rotated(kept, *centre(drawn)))
+
+
+def track_heights(drawn, tracks):
+    """Middle height of each Metal2 track of the first row, by the net whose pin is on it."""
+    pins = {shape[1]: shape for shape in drawn if shape[0] == "pin" and shape[2] == "m2"}
+    return {net: (float(pins[net][4]) + float(pins[net][6])) / 2 for net in tracks}
+
+
+def test_source_track_lies_nearest_the_diffusion_and_the_drains_a_slot_beyond(tmp_path):
+    params = case_params("diffpair_n_w0p75_nf8")
+    drawn = shapes(params, tmp_path)
+    # the first row is turned, so its tracks lie above its diffusion, which spans y = 0 to w
+    height = track_heights(drawn, ["S", "DA", "DB"])
+    pitch = 0.3 + 0.21
+    assert height["S"] < height["DA"] < height["DB"]
+    assert height["DA"] - height["S"] == pytest.approx(2 * pitch, abs=0.006)
+    assert height["DB"] - height["DA"] == pytest.approx(pitch, abs=0.006)
+
+
+def test_stacked_rows_keep_the_device_order_of_tracks(tmp_path):
+    params = ("type nmos w 0.75 l 0.2 pattern ABBA/BAAB dummies edge bulk B "
+              "devices {A {nf 8 d DA g GA s S} B {nf 8 d DB g GB s S}}")
+    out = tcl_ok(f"foreach shape [mosarray::layout [mosarray::params {{{params}}}]] {{ puts $shape }}", tmp_path)
+    drawn = [line.split() for line in out.splitlines()]
+    height = track_heights(drawn, ["S", "DA", "DB"])
+    # tracks run down from the top of the diffusion: DA first, then S, then DB
+    assert height["DA"] > height["S"] > height["DB"]
+
+
+def test_every_strip_ends_at_its_own_track(tmp_path):
+    params = ("type nmos w 0.75 l 0.2 pattern AB dummies 0 bulk B tracks source_apart "
+              "devices {A {nf 1 d DA g GA s S} B {nf 1 d DB g GB s S}}")
+    out = tcl_ok(f"set p [mosarray::params {{{params}}}]\n"
+                 "foreach shape [mosarray::layout $p] { puts $shape }", tmp_path)
+    drawn = [line.split() for line in out.splitlines()]
+    height = track_heights(drawn, ["S", "DA", "DB"])
+    strips = [shape for shape in drawn if shape[:2] == ["rect", "m1"] and float(shape[5]) > 0.5
+              and float(shape[4]) - float(shape[2]) < 0.25]
+    bottoms = sorted({round(float(shape[3]), 3) for shape in strips})
+    # the source strip stops above the drain tracks, the drain strips reach theirs
+    assert len(bottoms) == 2
+    assert bottoms[1] > max(height["DA"], height["DB"])
+    assert bottoms[0] < min(height["DA"], height["DB"])
+
+
+@pytest.mark.parametrize("params, message", [
+    ("rows turned", "stacked or facing"),
+    ("tracks sources", "devices or source_apart"),
+])
+def test_bad_row_and_track_forms_are_refused(tmp_path, params, message):
+    code, out, err = tcl(f"mosarray::params {{type nmos pattern A devices {{A {{nf 1 d D g G s S}}}} {params}}}",
+                         tmp_path)
+    assert code != 0 and message in err
+
+
+# labels
+def test_label_avoids_the_cuts_on_its_metal(tmp_path):
+    out = tcl_ok("puts [draw::label_point {pin S m2 0 0 2 0.3} "
+                 "{{rect v2 0.9 0.05 1.1 0.25} {rect v1 0.6 0.05 0.89 0.25} {rect v3 1.2 0 1.4 0.3}}]", tmp_path)
+    # The middle is under the via2 and the 10 nm gap beside it is too narrow, so the label goes to
+    # the middle of the free stretch from 1.1 to 2, over the via3, which does not touch Metal2.
+    assert [float(value) for value in out.split()] == [1.55, 0.15]
+
+
+def test_label_keeps_the_middle_when_it_is_free(tmp_path):
+    out = tcl_ok("puts [draw::label_point {pin D m1 0 0 2 0.3} {{rect v1 0.1 0.05 0.3 0.25}}]", tmp_path)
+    assert [float(value) for value in out.split()] == [1.0, 0.15]
+
+
+def test_label_without_room_is_refused(tmp_path):
+    code, out, err = tcl("draw::label_point {pin D m1 0 0 0.2 0.3} {{rect v1 0 0 0.2 0.3}}", tmp_path)
+    assert code != 0 and "no room for its label" in err

@@ -165,3 +165,60 @@ def test_parser_sees_a_missing_cell(tmp_path):
     done = simulate(tmp_path / "run", deck_for("diffpair", names), schematic(names[0]))
     with pytest.raises(BenchError):
         figures(done, "offset_uv", len(names))
+
+
+# Drain capacitance of the pair against hand figures
+def drain_caps(folder, cells_by_name):
+    names = list(cells_by_name)
+    done = simulate(folder, deck_for("diffpair", names), "".join(cells_by_name.values()))
+    da = figures(done, "drain_cap_da_ff", len(names))
+    db = figures(done, "drain_cap_db_ff", len(names))
+    mismatch = figures(done, "drain_cap_mismatch_pct", len(names))
+    return {name: values for name, values in zip(names, zip(da, db, mismatch))}
+
+
+def planted_capacitor(netlist, node, value):
+    lines = netlist.splitlines()
+    lines.insert(lines.index(".ends"), f"CPLANTED {node} 0 {value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_drain_capacitor_on_one_side_reads_with_its_sign(tmp_path):
+    names = cases("diffpair")
+    cells = {name: schematic(name) for name in names}
+    cells[names[0]] = planted_capacitor(cells[names[0]], "DA", "1f")
+    cells[names[1]] = planted_capacitor(cells[names[1]], "DB", "1f")
+    values = drain_caps(tmp_path / "run", cells)
+    da, db, mismatch = values[names[0]]
+    assert da - db == pytest.approx(1.0, rel=0.005)
+    assert mismatch == pytest.approx(100 * (da / db - 1), rel=1e-4) and mismatch > 0
+    da, db, mismatch = values[names[1]]
+    assert db - da == pytest.approx(1.0, rel=0.005) and mismatch < 0
+    da, db, mismatch = values[names[2]]
+    assert mismatch == pytest.approx(0, abs=1e-6)
+
+
+# signoff extract writes the netlist that sign-off simulates; it takes a second or two.
+def extracted(cell):
+    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
+
+
+def without_capacitors(netlist):
+    return "".join(line + "\n" for line in netlist.splitlines() if not line.upper().startswith("C"))
+
+
+def test_extracted_drain_capacitance_against_the_hand_sum(tmp_path):
+    # What the extraction adds to each drain, as the bench reads it, is the sum of the extracted
+    # capacitors on that drain, because every other net is held by a source.
+    import wiring_cap
+    cell = "diffpair_n_w0p75_nf8"
+    netlist = extracted(cell)
+    with_wires = drain_caps(tmp_path / "wires", {cell: netlist})[cell]
+    bare = drain_caps(tmp_path / "bare", {cell: without_capacitors(netlist)})[cell]
+    by_net = wiring_cap.totals(wiring_cap.read(netlist, cell)[1])
+    for index, net in enumerate(["DA", "DB"]):
+        assert with_wires[index] - bare[index] == pytest.approx(by_net[net], rel=0.01), net
+    assert abs(with_wires[2]) < 1
