@@ -48,9 +48,8 @@ namespace eval mosarray {
                 error "mosarray: $key = $value is not on the 5 nm grid"
             }
         }
-        set minimum_w [expr {$rules::cnt_width + 2 * $rules::cnt_act_enc}]
-        if {[dict get $p w] < $minimum_w - 1e-9} {
-            error "mosarray: w below $minimum_w um leaves no room for a contact"
+        if {[dict get $p w] < $rules::act_width - 1e-9} {
+            error "mosarray: w below $rules::act_width um (Act.a)"
         }
         if {[dict get $p l] < $rules::gat_width - 1e-9} {
             error "mosarray: l below $rules::gat_width um (Gat.a)"
@@ -87,6 +86,27 @@ namespace eval mosarray {
         }
         jumpers $p
         return $p
+    }
+
+    # A finger narrower than a contact is drawn as the kit's PCell draws it, a channel strip of w
+    # centred on a pad of contact height at every column. The row is laid out from the pad, and the
+    # gate moves out to Gat.d from the pad edge.
+    proc narrow {p} {
+        return [expr {[dict get $p w] < $rules::cnt_width + 2 * $rules::cnt_act_enc - 1e-9}]
+    }
+
+    proc pad_height {p} {
+        if {[narrow $p]} {
+            return [expr {$rules::cnt_width + 2 * $rules::cnt_act_enc}]
+        }
+        return [dict get $p w]
+    }
+
+    proc gate_space {p} {
+        if {[narrow $p]} {
+            return [expr {$rules::cnt_act_enc + $rules::gat_act_space}]
+        }
+        return $rules::cnt_gate_space
     }
 
     # Generators built on the array: their own parameters merged and checked, and the array they draw
@@ -318,7 +338,7 @@ namespace eval mosarray {
                     $extents $space $lowest]
     }
 
-    # One row with the bottom of its device diffusion at y = 0. Besides its shapes it gives
+    # One row with the bottom of its contact diffusion at y = 0. Besides its shapes it gives
     # the Metal1 gate straps, the Metal2 tracks and the Metal1 bulk rail by net, for the joins.
     proc row_layout {p row sides full_tracks} {
         variable tap_height
@@ -326,6 +346,8 @@ namespace eval mosarray {
         variable margin
 
         set w [dict get $p w]
+        set height [pad_height $p]
+        set gate_space [gate_space $p]
         set l [dict get $p l]
         set bulk [dict get $p bulk]
         set strap_w [dict get $p strap_w]
@@ -349,9 +371,9 @@ namespace eval mosarray {
             foreach net $columns device [concat $gates [list {}]] {
                 lappend placed_columns [list $net $contact]
                 if {[llength $placed_columns] > [llength $gates]} break
-                set gate [expr {$contact + $cnt + $rules::cnt_gate_space}]
+                set gate [expr {$contact + $cnt + $gate_space}]
                 lappend placed_gates [list $device $gate]
-                set contact [expr {$gate + $l + $rules::cnt_gate_space}]
+                set contact [expr {$gate + $l + $gate_space}]
             }
             set x1 [expr {$contact + $cnt + $rules::cnt_act_enc}]
             lappend island_x [list $x0 $x1 $placed_columns $placed_gates]
@@ -421,7 +443,7 @@ namespace eval mosarray {
 
         # Metal2 track slots from the top of the strips down
         set strip_half [expr {$rules::v1_width / 2.0 + $rules::v1_m1_enc}]
-        set strip_top [expr {$w - $rules::cnt_act_enc + $rules::m1_cnt_endcap}]
+        set strip_top [expr {$height - $rules::cnt_act_enc + $rules::m1_cnt_endcap}]
         set m1_inset [expr {$rules::cnt_act_enc - $rules::m1_cnt_endcap}]
         set track_space [expr {$strap_w > $rules::m2_wide ? $rules::m2_wide_space : $rules::m2_space}]
         set track_slot [track_slots $p $tracks $track_reach [expr {$track_space + $margin}]]
@@ -434,11 +456,14 @@ namespace eval mosarray {
             dict set track_y $net [list [expr {$top - $strap_w}] $top]
         }
         set below [expr {$first_top - $track_count * $track_pitch}]
-        set strip_bottom [expr {min($rules::cnt_act_enc - $rules::m1_cnt_endcap,
-                                    $below + $track_space - $rules::v1_m1_endcap)}]
+
+        # A strip over a short pad runs on down to M1.d's area.
+        set least_length [expr {ceil($rules::m1_area / (2 * $strip_half) / $draw::grid - 1e-6) * $draw::grid}]
+        set strip_end [expr {min($rules::cnt_act_enc - $rules::m1_cnt_endcap, $strip_top - $least_length)}]
+        set strip_bottom [expr {min($strip_end, $below + $track_space - $rules::v1_m1_endcap)}]
 
         # gate straps above, in slots, kept further from a dummy plate as long as M1.e's run
-        set plate [expr {2 * ($cnt + $rules::cnt_gate_space) + $l + 2 * $strip_half}]
+        set plate [expr {2 * ($cnt + $gate_space) + $l + 2 * $strip_half}]
         set strap_space [expr {[dict get $p dummies] eq "1" && $plate > $rules::m1_wide_run
                                ? $rules::m1_wide_space : $rules::m1_space}]
         set first_strap [expr {$strip_top + $strap_space + $margin}]
@@ -462,22 +487,33 @@ namespace eval mosarray {
         set rail_bottom [expr {$rail_top - $tap_height}]
 
         set pad_half [expr {max(($cnt + 2 * $rules::cnt_gat_enc) / 2.0, $l / 2.0)}]
+        # A w of an odd number of grid steps leaves the strip 2.5 nm off the middle of the pad.
+        set narrow [narrow $p]
+        set channel_bottom [draw::snap [expr {($height - $w) / 2.0}]]
         foreach island $island_x {
             lassign $island x0 x1 placed_columns placed_gates
-            lappend shapes [draw::rect $diff $x0 0 $x1 $w]
+            if {$narrow} {
+                lappend shapes [draw::rect $diff $x0 $channel_bottom $x1 [expr {$channel_bottom + $w}]]
+                foreach column $placed_columns {
+                    set cx [lindex $column 1]
+                    lappend shapes [draw::rect $diff [expr {$cx - $rules::cnt_act_enc}] 0 \
+                                        [expr {$cx + $cnt + $rules::cnt_act_enc}] $height]
+                }
+            } else {
+                lappend shapes [draw::rect $diff $x0 0 $x1 $w]
+            }
             set dummy [expr {[lindex $placed_gates 0 0] eq ""}]
 
             foreach column $placed_columns {
                 lassign $column net cx
                 lappend shapes [draw::rect $diff_contact $cx $rules::cnt_act_enc \
-                                    [expr {$cx + $cnt}] [expr {$w - $rules::cnt_act_enc}]]
+                                    [expr {$cx + $cnt}] [expr {$height - $rules::cnt_act_enc}]]
                 set mid [expr {$cx + $cnt / 2.0}]
                 if {$dummy} continue
                 if {$net eq $bulk} {
                     set bottom [expr {$rail_bottom + $m1_inset}]
                 } elseif {[dict exists $track_y $net]} {
-                    set bottom [expr {min($rules::cnt_act_enc - $rules::m1_cnt_endcap,
-                                          [lindex [dict get $track_y $net] 0] - $rules::v1_m1_endcap)}]
+                    set bottom [expr {min($strip_end, [lindex [dict get $track_y $net] 0] - $rules::v1_m1_endcap)}]
                 } else {
                     set bottom $strip_bottom
                 }
@@ -489,11 +525,11 @@ namespace eval mosarray {
                 lassign $gate device gx
                 set centre [expr {$gx + $l / 2.0}]
                 if {$dummy} {
-                    lappend shapes {*}[bulk_gate $gx $l $w $pad_half $dummy_pc_top]
+                    lappend shapes {*}[bulk_gate $gx $l $height $pad_half $dummy_pc_top]
                     continue
                 }
                 if {$device eq "="} {
-                    lappend shapes {*}[bulk_gate $gx $l $w $pad_half $edge_pc_top]
+                    lappend shapes {*}[bulk_gate $gx $l $height $pad_half $edge_pc_top]
                     lappend shapes [draw::rect m1 [expr {$centre - $cnt / 2.0}] [expr {$rail_top - $m1_inset - 0.05}] \
                                         [expr {$centre + $cnt / 2.0}] [expr {$edge_pc_top + $rules::m1_cnt_endcap}]]
                     continue
@@ -552,18 +588,18 @@ namespace eval mosarray {
         if {[dict get $p type] eq "pmos"} {
             set enclosure $rules::nw_pdiff_enc
             set well [list [expr {$xmin - $enclosure}] [expr {$rail_bottom - $enclosure}] \
-                          [expr {$xmax + $enclosure}] [expr {$w + $enclosure}]]
+                          [expr {$xmax + $enclosure}] [expr {$height + $enclosure}]]
         }
         return [dict create shapes $shapes straps $straps tracks $track_rects rail $rail well $well \
                     xmin $xmin xmax $xmax]
     }
 
     # dummy gate on the bulk net: the finger, and its contact below the diffusion with its top at pc_top
-    proc bulk_gate {gx l w pad_half pc_top} {
+    proc bulk_gate {gx l height pad_half pc_top} {
         set cnt $rules::cnt_width
         set centre [expr {$gx + $l / 2.0}]
         set pad_bottom [expr {$pc_top - $cnt - $rules::cnt_gat_enc}]
-        return [list [draw::rect poly $gx $pad_bottom [expr {$gx + $l}] [expr {$w + $rules::gat_endcap}]] \
+        return [list [draw::rect poly $gx $pad_bottom [expr {$gx + $l}] [expr {$height + $rules::gat_endcap}]] \
                      [draw::rect poly [expr {$centre - $pad_half}] $pad_bottom \
                           [expr {$centre + $pad_half}] [expr {$pc_top + $rules::cnt_gat_enc}]] \
                      [draw::rect pc [expr {$centre - $cnt / 2.0}] [expr {$pc_top - $cnt}] \
@@ -571,35 +607,35 @@ namespace eval mosarray {
     }
 
     # A row upside down about the middle of its diffusion, so that it faces the row above
-    proc turn_row {built w} {
+    proc turn_row {built height} {
         set turned {}
         foreach shape [dict get $built shapes] {
             if {[lindex $shape 0] eq "rect"} {
                 lassign $shape kind layer x0 y0 x1 y1
-                lappend turned [draw::rect $layer $x0 [expr {$w - $y1}] $x1 [expr {$w - $y0}]]
+                lappend turned [draw::rect $layer $x0 [expr {$height - $y1}] $x1 [expr {$height - $y0}]]
             } else {
                 lassign $shape kind name layer x0 y0 x1 y1
-                lappend turned [draw::pin $name $layer $x0 [expr {$w - $y1}] $x1 [expr {$w - $y0}]]
+                lappend turned [draw::pin $name $layer $x0 [expr {$height - $y1}] $x1 [expr {$height - $y0}]]
             }
         }
         dict set built shapes $turned
         foreach key {straps tracks} {
             set rects {}
             dict for {net rect} [dict get $built $key] {
-                dict set rects $net [turn_rect $rect $w]
+                dict set rects $net [turn_rect $rect $height]
             }
             dict set built $key $rects
         }
         foreach key {rail well} {
-            dict set built $key [turn_rect [dict get $built $key] $w]
+            dict set built $key [turn_rect [dict get $built $key] $height]
         }
         return $built
     }
 
-    proc turn_rect {rect w} {
+    proc turn_rect {rect height} {
         if {![llength $rect]} { return {} }
         lassign $rect x0 y0 x1 y1
-        return [list $x0 [expr {$w - $y1}] $x1 [expr {$w - $y0}]]
+        return [list $x0 [expr {$height - $y1}] $x1 [expr {$height - $y0}]]
     }
 
     proc shift_rect {rect dy} {
@@ -616,7 +652,7 @@ namespace eval mosarray {
         return $moved
     }
 
-    # every shape and pin of the cell, in um, with the bottom of the first row's diffusion at y = 0
+    # every shape and pin of the cell, in um, with the bottom of the first row's contact diffusion at y = 0
     proc layout {p} {
         variable row_gap
         variable jumper_width
@@ -634,7 +670,7 @@ namespace eval mosarray {
         for {set row 0} {$row < $row_count} {incr row} {
             set built [row_layout $p $row $sides [expr {$multirow && !$facing}]]
             if {$facing && $row % 2 == 0} {
-                set built [turn_row $built [dict get $p w]]
+                set built [turn_row $built [pad_height $p]]
             }
             if {$row > 0} {
                 set bottom [lindex [draw::bbox [dict get $built shapes]] 1]

@@ -8,6 +8,7 @@ namespace eval rules {
     variable nw_ntap_enc      0.24 ;# NW.e
 
     # 5.5 Activ
+    variable act_width        0.15 ;# Act.a
     variable act_space        0.21 ;# Act.b
 
     # 5.8 GatPoly

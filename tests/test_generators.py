@@ -84,7 +84,7 @@ def test_source_on_bulk_runs_down_to_the_rail_without_a_track(tmp_path):
     ("mosarray", "type nmos pattern AB devices {A {nf 1 d D g G s S}}", "names no device"),
     ("mosarray", "type nmos pattern A devices {A {nf 1 d D g G s S} B {nf 1 d D2 g G2 s S}}", "not in the pattern"),
     ("mosarray", "type nmos w 1.003 pattern A devices {A {nf 1 d D g G s S}}", "5 nm grid"),
-    ("mosarray", "type nmos w 0.295 pattern A devices {A {nf 1 d D g G s S}}", "no room for a contact"),
+    ("mosarray", "type nmos w 0.145 pattern A devices {A {nf 1 d D g G s S}}", "w below 0.15 um (Act.a)"),
     ("mosarray", "type nmos l 0.125 pattern A devices {A {nf 1 d D g G s S}}", "Gat.a"),
     ("mosarray", "type nmos strap_w 0.195 pattern A devices {A {nf 1 d D g G s S}}", "M2.a"),
     ("mosarray", "type nmos pattern A devices {A {nf 1 d D g B s S}}", "on the bulk net"),
@@ -125,6 +125,107 @@ def test_smallest_legal_sizes_are_accepted(tmp_path):
     tcl_ok("guardring::params {kind ptap width 0.30 space 0.005}", tmp_path)
     tcl_ok("diffpair::params {nfa 2 nfb 2 pattern AB/BA}", tmp_path)
     tcl_ok("mirror::params {ratio 1}", tmp_path)
+
+
+# Narrow fingers, drawn as the kit's PCell draws them below the contact pad height
+TAIL = "type nmos w 0.15 l 0.5 pattern A dummies 1 bulk VSS devices {A {nf 4 d X g CLK s VSS}}"
+
+
+def drawn(params, folder):
+    out = tcl_ok(f"foreach shape [mosarray::layout [mosarray::params {{{params}}}]] {{ puts $shape }}", folder)
+    rects = {}
+    for shape in map(str.split, out.splitlines()):
+        if shape[0] == "rect":
+            rects.setdefault(shape[1], []).append(tuple(float(value) for value in shape[2:]))
+    return rects
+
+
+def fingers_and_columns(rects, bottom, top):
+    """Poly crossing the channel, and each contact with the diffusion that holds it, left to right."""
+    gates = sorted(rect for rect in rects["poly"] if rect[1] < bottom and rect[3] > top)
+    columns = []
+    for contact in sorted(rects["ndc"]):
+        holding = [rect for rect in rects["ndiff"] if rect[0] <= contact[0] and rect[2] >= contact[2]
+                   and rect[1] <= contact[1] and rect[3] >= contact[3]]
+        assert len(holding) == 1, contact
+        columns.append((contact, holding[0]))
+    return gates, columns
+
+
+def spaces(gates, columns):
+    """Contact to gate and diffusion to gate, on both sides of every gate."""
+    found = set()
+    for gate in gates:
+        left = max((column for column in columns if column[0][2] < gate[0]), key=lambda column: column[0][2])
+        right = min((column for column in columns if column[0][0] > gate[2]), key=lambda column: column[0][0])
+        found.add((round(gate[0] - left[0][2], 3), round(gate[0] - left[1][2], 3)))
+        found.add((round(right[0][0] - gate[2], 3), round(right[1][0] - gate[2], 3)))
+    return found
+
+
+def test_narrow_finger_is_accepted_at_act_a(tmp_path):
+    out = tcl_ok(f"puts [mosarray::netlist cell [mosarray::params {{{TAIL}}}]]", tmp_path)
+    devices = [line.split() for line in out.splitlines() if line.startswith("X")]
+    assert len(devices) == 6 and all(device[6:] == ["w=0.15u", "l=0.5u"] for device in devices)
+
+
+def test_narrow_channel_is_centred_on_contact_pads(tmp_path):
+    rects = drawn(TAIL, tmp_path)
+    strips = [rect for rect in rects["ndiff"] if (rect[1], rect[3]) == (0.075, 0.225)]
+    pads = [rect for rect in rects["ndiff"] if (rect[1], rect[3]) == (0.0, 0.3)]
+    assert len(strips) == 3 and len(pads) == len(rects["ndc"]) == 9
+    assert len(rects["ndiff"]) == len(strips) + len(pads)
+    gates, columns = fingers_and_columns(rects, 0.075, 0.225)
+    assert len(gates) == 6
+    for contact, pad in columns:
+        assert [round(a - b, 3) for a, b in zip(contact, pad)] == [0.07, 0.07, -0.07, -0.07]
+    for strip in strips:
+        assert any(pad[0] == strip[0] for pad in pads) and any(pad[2] == strip[2] for pad in pads)
+
+    # Cnt.c + Gat.d from contact to gate, so that the pad keeps Gat.d
+    assert spaces(gates, columns) == {(0.14, 0.07)}
+
+
+def test_wide_finger_keeps_one_diffusion_and_cnt_f(tmp_path):
+    rects = drawn(TAIL.replace("w 0.15", "w 0.30"), tmp_path)
+    assert all((rect[1], rect[3]) == (0.0, 0.3) for rect in rects["ndiff"])
+    assert len(rects["ndiff"]) == 3
+    gates, columns = fingers_and_columns(rects, 0.0, 0.3)
+    assert len(gates) == 6
+    assert {space for space, _ in spaces(gates, columns)} == {0.11}
+
+
+def test_narrow_row_with_edge_dummies_builds_and_extracts_at_its_width(tmp_path):
+    cell = "mosarray_narrow_edge"
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    case = cases / f"{cell}.tcl"
+    case.write_text("generator mosarray\ntype nmos\nw 0.15\nl 0.13\n"
+                    "devices {A {nf 2 d DA g GA s S} B {nf 2 d DB g GB s S}}\n"
+                    "pattern ABBA\ndummies edge\nbulk B\n")
+    build = tmp_path / "build"
+    result = magic_build(cases, build, cell)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert f"magic drc {cell}: 0" in result.stdout
+    folder = build / cell
+
+    script = folder / "extract.tcl"
+    script.write_text(f"load {cell}\nextract all\next2spice lvs\next2spice -o extracted.spice\nquit -noprompt\n")
+    magicrc = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
+    extraction = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
+                                cwd=folder, capture_output=True, text=True, timeout=120)
+    assert extraction.returncode == 0, extraction.stderr[-2000:]
+    devices = [line.split() for line in (folder / "extracted.spice").read_text().splitlines()
+               if line.startswith("X")]
+    assert len(devices) == 6
+    assert all({"w=0.15u", "l=0.13u"} <= set(device) for device in devices)
+    dummies = [device[1:5] for device in devices if device[2] == "B"]
+    assert dummies == [["DA", "B", "DA", "B"]] * 2
+
+    check = subprocess.run([sys.executable, str(ROOT / "checks" / "dummy_check.py"), str(folder / f"{cell}.gds"),
+                            "--netlist", str(folder / f"{cell}.spice"), "--case", str(case)],
+                           capture_output=True, text=True, timeout=60)
+    assert check.returncode == 0, check.stdout + check.stderr
 
 
 def test_diode_connected_device_gets_a_left_riser(tmp_path):
