@@ -20,7 +20,7 @@ RULE_VALUES = Path("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_
 LAYERS = ("activ_drw", "gatpoly_drw", "cont_drw", "psd_drw", "nsd_block", "nwell_drw",
           "metal1_drw", "via1_drw", "metal2_drw", "via2_drw", "metal3_drw",
           "metal1_text", "metal2_text", "metal3_text")
-RULES = ("Act_b", "Cnt_a", "Cnt_c", "Cnt_f")
+RULES = ("Act_b", "Cnt_a", "Cnt_c", "Cnt_f", "Gat_d")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 UNITS = {"": 1e6, "u": 1.0, "n": 1e-3}
@@ -55,11 +55,15 @@ def read_case(path):
             case[key] = value
         else:
             raise CheckError("unexpected line from case_array.tcl: %s" % line)
-    missing = [key for key in ("type", "pattern", "dummies", "bulk") if key not in case]
+    missing = [key for key in ("type", "w", "pattern", "dummies", "bulk") if key not in case]
     if missing or not case["devices"]:
         raise CheckError("case_array.tcl gave no %s" % ", ".join(missing or ["devices"]))
     if case["dummies"] not in ("0", "1", "edge"):
         raise CheckError("unknown dummy form %s" % case["dummies"])
+    try:
+        case["w"] = float(case["w"])
+    except ValueError:
+        raise CheckError("case width %s is not a number" % case["w"])
 
     # Each letter takes an equal share of its device's fingers, in every row alike.
     rows = case["pattern"].split("/")
@@ -281,7 +285,14 @@ def island_of(activ, x, y):
     return None
 
 
-def judge_dummy(dummy, where, gate, neighbour, side, activ, conn, bulk, rules, dbu):
+def contact_gap(width, rules):
+    """Contact to gate, which grows to Gat.d beyond the contact pad where the finger is narrower than the pad."""
+    if width < rules["Cnt_a"] + 2 * rules["Cnt_c"]:
+        return rules["Cnt_c"] + rules["Gat_d"]
+    return rules["Cnt_f"]
+
+
+def judge_dummy(dummy, where, gate, neighbour, side, activ, conn, bulk, rules, dbu, gap):
     failures = []
     centre_x, centre_y = (gate.left + gate.right) // 2, (gate.bottom + gate.top) // 2
 
@@ -308,8 +319,8 @@ def judge_dummy(dummy, where, gate, neighbour, side, activ, conn, bulk, rules, d
 
     # place: the outer gate of the row, one contact column from the diffusion end, and
     # from the next gate on the same diffusion (edge form) or Act.b from the next island
-    column = rules["Cnt_a"] + 2 * rules["Cnt_f"]
-    reach = rules["Cnt_c"] + rules["Cnt_a"] + rules["Cnt_f"]
+    column = rules["Cnt_a"] + 2 * gap
+    reach = rules["Cnt_c"] + rules["Cnt_a"] + gap
     diffusion_piece = island_of(activ, centre_x, centre_y)
     island = None if diffusion_piece is None else diffusion_piece.bbox()
     outer = None if island is None else gate.left - island.left if side == "left" else island.right - gate.right
@@ -370,6 +381,7 @@ def check(gds, netlist, case_path, cell, kit):
     dbu = layout.dbu
     rules = {key: round(value / dbu) for key, value in rule_values.items()}
     conn = Connectivity(layout, top, layers)
+    gap = contact_gap(round(case["w"] / dbu), rules)
     lines, failures = [], []
 
     # gates of the case's type, by row
@@ -412,7 +424,7 @@ def check(gds, netlist, case_path, cell, kit):
                 neighbour = None if len(row) < 2 else row[1] if side == "left" else row[-2]
                 where = "%s (row %d, %s end)" % (dummy["name"], index + 1, side)
                 line, found = judge_dummy(dummy, where, gate, neighbour, side, list(conn.activ.each()),
-                                          conn, bulk, rules, dbu)
+                                          conn, bulk, rules, dbu, gap)
                 lines.append(line)
                 failures += found
         for gate in row[1:-1] if per_row else row:

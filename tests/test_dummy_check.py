@@ -22,7 +22,7 @@ ACTIV, POLY, CONT = LAYERS["activ_drw"], LAYERS["gatpoly_drw"], LAYERS["cont_drw
 PSD, NWELL = LAYERS["psd_drw"], LAYERS["nwell_drw"]
 
 BUILT = ("mosarray_p_abba_w1_nf4", "guardring_nwell_p_abba_w1_nf4", "diffpair_p_w1_nf4",
-         "crosspair_p_gates_w1p2_nf1", "mosarray_n_w1_nf2")
+         "crosspair_p_gates_w1p2_nf1", "mosarray_n_w1_nf2", "mosarray_te_tail")
 
 
 # Cells built by the generators, each in its own folder as make does
@@ -135,6 +135,21 @@ def test_reported_place_and_size_match_the_hand_figure(built, capsys):
     left = 0.07 + 0.16 + 0.11 + 0.15 / 2
     assert lines[0] == ("XDUMMYLEFT (row 1, left end): W 1.000 L 0.150 at (%.3f, 0.500), gate B, "
                         "diffusions B and B, well B" % left)
+
+
+# Narrow form: the contact pad 0.30 um wide, the gate Cnt.c + Gat.d 0.14 beyond its contact
+def test_narrow_dummy_place_matches_the_hand_figure(built, capsys):
+    folder, netlist = built
+    case = "mosarray_te_tail"
+    code, lines = judge(capsys, folder / case / (case + ".gds"), netlist, case)
+    left = 0.07 + 0.16 + 0.14 + 0.5 / 2
+    assert code == 0 and lines[0] == ("XDUMMYLEFT (row 1, left end): W 0.150 L 0.500 at (%.3f, 0.150), gate VSS, "
+                                      "diffusions VSS and VSS, substrate VSS" % left)
+
+
+def test_contact_gap_grows_below_the_pad_width():
+    rules = {"Cnt_a": 160, "Cnt_c": 70, "Cnt_f": 110, "Gat_d": 70}
+    assert [dummy_check.contact_gap(width, rules) for width in (150, 295, 300, 1000)] == [140, 140, 110, 110]
 
 
 def test_ring_case_judges_the_enclosed_dummies(built, capsys):
@@ -293,6 +308,14 @@ def test_edge_dummy_moved_along_its_diffusion_fails(built, capsys):
         "XDUMMYLEFT1 (row 1, left end): diffusion reaches 0.360 um beyond the gate, not 0.340 um",
         "XDUMMYLEFT1 (row 1, left end): 0.360 um from the next gate, not one contact column (0.380 um) "
         "on its diffusion"]
+
+
+def test_narrow_dummy_at_the_wide_spacing_fails(built, capsys):
+    case = "mosarray_te_tail"
+    code, lines = judge(capsys, edited(built, case, lambda copy, gates: move(
+        copy, POLY, copy.dummy_poly(gates[0]), -30)), built[1], case)
+    assert code == 1 and failures(lines) == [
+        "XDUMMYLEFT (row 1, left end): diffusion reaches 0.340 um beyond the gate, not 0.370 um"]
 
 
 # Netlist against case

@@ -75,6 +75,16 @@ def test_deck_shape():
     }
 
 
+def test_narrow_tail_matches_its_kit_device(tmp_path):
+    tail = ["mosarray_te_tail", "mosarray_te_tail_quarter"]
+    deck = deck_for(tail)
+    kit = dict(re.findall(r"(?im)^x(\S+)_kit\s.*\b(w=\S+ l=\S+ ng=\d+)$", deck))
+    assert kit == {"mosarray_te_tail": "w=0.6u l=0.5u ng=4", "mosarray_te_tail_quarter": "w=0.15u l=0.5u ng=1"}
+    values = figures(simulate(tmp_path / "run", deck, "".join(schematic(cell) for cell in tail)), len(tail))
+    for case, value in zip(tail, values):
+        assert abs(value) < SCHEMATIC_TOLERANCE, f"{case}: {value} %"
+
+
 # Planted faults
 PLANTS = {
     "half_width": ("mosarray_n_w2_nf12", lambda text: half_width(text, "XA12"), 100 * (1 - 11.5 / 12)),
