@@ -8,7 +8,7 @@ The library is proved on a two-stage dynamic comparator with a transconductance-
 
 | Primitive | Generator | Status |
 |---|---|---|
-| MOS array (rows such as ABBA or ABBA/BAAB, shared diffusion, end dummies, Metal2 straps) | primitives/mosarray.tcl | built, three cases |
+| MOS array (rows such as ABBA or ABBA/BAAB, shared diffusion, end dummies, Metal2 straps) | primitives/mosarray.tcl | built, five cases |
 | guard ring (p+ substrate ring, or n+ ring in its own n-well) | primitives/guardring.tcl | built, three cases |
 | differential pair (two-dimensional common centroid, end dummies) | primitives/diffpair.tcl | built, three cases |
 | cross-coupled pair (latch wired inside, or gates brought out) | primitives/crosspair.tcl | built, three cases |
@@ -121,6 +121,16 @@ dummies and tap rail, and the second row lists its devices in reverse so that A 
 The latch wiring crosses twice, DA in Metal2 under DB in Metal3 and then the other way round.
 With one crossing, the Metal3 side had 0.08 fF more to the bulk and the latch 680 uV of offset, in
 an extraction by `signoff extract` run through the crosspair deck at tt that was not kept.
+
+A finger narrower than a contact (w below 0.30 um, down to 0.15 um by Act.a) is drawn as the
+kit's own nmos PCell draws it. Each source and drain column is a square pad of diffusion, 0.30 um
+on a side, around its contact, and the channel is a strip of height w centred on the pads. The gate
+is placed 0.14 um (Cnt.c plus Gat.d) from the contact instead of Cnt.f, so that each pad edge keeps
+Gat.d from the gate. Everything above and below the row is laid out from the pad as it would be for
+a finger 0.30 um wide, and island and edge dummies take the same form. A Metal1 strip over so short
+a pad is run on downwards until its area meets M1.d. Magic extracts each narrow finger at w, and the
+kit's KLayout LVS reads the tail of the TE comparator (mosarray_te_tail, four fingers of 0.15 um)
+as one merged device of 0.6 um and its one-finger fault (mosarray_te_tail_quarter) as 0.15 um.
 
 Every port is labelled on metal in the cell. Rules the generators use are kept in
 `primitives/rules.tcl`, each with its section of the SG13G2 Layout Rules.
@@ -255,7 +265,7 @@ sign-off run at tt_1v20_27, after checking that CACE netlisted the same devices 
 |---|---|
 | `make lvs-klayout` | the kit's `run_lvs.py` on every case against the merged netlist. The kit reads devices only from M cards and purges all-bulk dummies from the layout side, so the script hands it a copy with kit MOS calls as M cards and exactly those devices left out whose four terminals share one net. |
 | `make ring-check` | every ring's diffusion and its Metal1 each form one closed loop, every gate of the ring's type lies inside it, and each cell holds the number of rings its case asks for (one for a guard ring case, none for a MOS array). |
-| `make dummy-check` | every dummy of every cell, judged by geometry: checks/dummy_check.py takes each dummy (gate on the bulk net) and its W and L from the cell's netlist, and the rows from the generator's case, and requires the outer gate at each end of every row to have exactly that W and L, to sit one contact column from the diffusion end and from the next gate on its diffusion (edge form) or on its own diffusion at Act.b from the next (island form), level with the row, and to have its gate, both diffusions and its well or substrate on the nets the netlist gives. A missing, extra, resized, moved, rewired or floating dummy fails, naming the cell, the dummy and what differs. |
+| `make dummy-check` | every dummy of every cell, judged by geometry: checks/dummy_check.py takes each dummy (gate on the bulk net) and its W and L from the cell's netlist, and the rows from the generator's case, and requires the outer gate at each end of every row to have exactly that W and L, to sit one contact column (the wider column of the narrow form where w is below 0.30 um) from the diffusion end and from the next gate on its diffusion (edge form) or on its own diffusion at Act.b from the next (island form), level with the row, and to have its gate, both diffusions and its well or substrate on the nets the netlist gives. A missing, extra, resized, moved, rewired or floating dummy fails, naming the cell, the dummy and what differs. |
 | `make rule-check` | LU.b (every part of an N+ area in the substrate lies within 20 um of a p+ tie) and the wide-line spaces M1.e, M1.f, M2.e to M5.f and TM2.bR, with values and layers read from the kit. It flags any part of N+ that is too far and measures true distance, where the kit's deck grows ties as octagons and flags only N+ areas that miss them entirely. |
 
 ## Known limits
