@@ -19,7 +19,7 @@ PRIM := build/primitives
 # Each case has its own Magic process and folder. A ring case waits for the cell it encloses.
 inner_of = $(shell sed -n 's/^inner  *//p' $(CASE_DIR)/$(1).tcl)
 
-.PHONY: all venv primitives blocks benches cace-forms cace-short cace-check datasheet datasheet-dt sizing sizing-dt gm-eff study lvs-klayout ring-check dummy-check rule-check pytest signoff release test clean
+.PHONY: all venv primitives groups cell-pictures blocks benches cace-forms cace-short cace-check datasheet datasheet-dt sizing sizing-dt gm-eff study lvs-klayout ring-check dummy-check rule-check pytest signoff release test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -53,6 +53,18 @@ $(PRIM)/%.done: $(CASE_DIR)/%.tcl $(GENERATORS) $$(addprefix $(PRIM)/,$$(addsuff
 
 $(PRIM)/primitives.spice: $(patsubst %,$(PRIM)/%.done,$(CELLS))
 	cat $(foreach cell,$(CELLS),$(PRIM)/$(cell)/$(cell).spice) > $@
+
+# The TE comparator's device groups as primitive cases, written from sizes.tcl and committed
+groups: blocks/te_comparator/groups.tcl blocks/te_comparator/sizes.tcl $(GENERATORS)
+	tclsh blocks/te_comparator/groups.tcl --write $(CASE_DIR)
+
+# Pictures of the group cells for doc/device_groups.md, by hand after make primitives
+GROUP_CELLS := $(foreach cell,$(CELLS),$(if $(findstring _te_,$(cell)),$(cell)))
+
+cell-pictures: $(patsubst %,doc/cells/%.png,$(GROUP_CELLS))
+
+doc/cells/%.png: $(PRIM)/%.done doc/cells/render.py $(VENV_STAMP)
+	$(PYTHON) doc/cells/render.py $(PRIM)/$*/$*.gds $@ --width 600
 
 # Comparator netlists from their schematics and sizes.tcl
 COMPARATORS := te_comparator dt_comparator
@@ -98,7 +110,8 @@ $(PRIMITIVE_DECKS): build/benches/%.sp: benches/primitives.tcl $(GENERATORS) $$(
 	tclsh benches/primitives.tcl $* $(wildcard $(CASE_DIR)/$*_*.tcl) > $@.tmp && mv $@.tmp $@
 
 # Sizing studies, run by hand outside CI. Each writes the committed sizes.tcl of its comparator and
-# its margin report. The TE study took 51 minutes with SIZING_JOBS=6 on six cores (taskset -c 2-7).
+# its margin report. The last TE run, of one candidate with its 200 final samples, offset split and
+# faults, took 68 minutes with SIZING_JOBS=6 on eight cores shared with other work.
 # The double-tail study measures the TE comparator's offset sigma and energy first, as its targets.
 SIZING_JOBS ?= 6
 sizing: blocks benches

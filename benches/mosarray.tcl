@@ -11,6 +11,8 @@ set levels {
 set models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
 
 proc roles {p} {
+    global levels
+    set level [dict get $levels [dict get $p type]]
     set roles {}
     dict for {name device} [dict get $p devices] {
         foreach {key role} {d drain g gate s source} {
@@ -20,7 +22,12 @@ proc roles {p} {
                 continue
             }
             if {[dict exists $roles $net] && [dict get $roles $net] ne $role} {
-                error "net $net is both [dict get $roles $net] and $role, which this bench cannot drive"
+                # a drain that is also a gate, as in an inverter chain, is driven as a drain
+                set both [lsort [list [dict get $roles $net] $role]]
+                if {$both ne {drain gate} || [dict get $level drain] ne [dict get $level gate]} {
+                    error "net $net is both [dict get $roles $net] and $role, which this bench cannot drive"
+                }
+                set role drain
             }
             dict set roles $net $role
         }

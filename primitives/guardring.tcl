@@ -44,7 +44,7 @@ namespace eval guardring {
         if {[dict get $p kind] eq "ptap"} {
             lassign {ptap psc} tap contact
         } else {
-            lassign {ntap nsc} tap contact
+            lassign {nsd nsc} tap contact
         }
         set enc $rules::cnt_act_enc
         set m1 [expr {$enc - $rules::m1_cnt_endcap}]

@@ -217,13 +217,16 @@ namespace eval mosarray {
 
     # Each island of diffusion is a list of column nets and the device of each gate between them.
     # Adjacent fingers share a column when they have a net in common; otherwise the
-    # diffusion is broken. A new island is turned so that its right column can be shared.
+    # diffusion is broken. A new island is turned so that its right column can be shared, and
+    # one that shares nothing either side is turned the other way from the island before it, so
+    # that two devices without a common net (switches AB) are mirror images.
     proc islands {p {row 0}} {
         set devices [dict get $p devices]
         set sequence [lindex [fingers $p] $row]
         set islands {}
         set columns {}
         set gates {}
+        set turned 1
         for {set i 0} {$i < [llength $sequence]} {incr i} {
             set name [lindex $sequence $i]
             set source [dict get $devices $name s]
@@ -248,9 +251,12 @@ namespace eval mosarray {
             }
             if {$drain ni $following && $source in $following} {
                 set columns [list $drain $source]
-            } else {
+            } elseif {$drain in $following || $source in $following || $turned} {
                 set columns [list $source $drain]
+            } else {
+                set columns [list $drain $source]
             }
+            set turned [expr {[lindex $columns 0] eq $drain}]
             set gates [list $name]
         }
         lappend islands [list $columns $gates]
@@ -354,7 +360,7 @@ namespace eval mosarray {
         if {[dict get $p type] eq "nmos"} {
             lassign {ndiff ndc ptap psc} diff diff_contact tap tap_contact
         } else {
-            lassign {pdiff pdc ntap nsc} diff diff_contact tap tap_contact
+            lassign {pdiff pdc nsd nsc} diff diff_contact tap tap_contact
         }
         set shapes {}
         set cnt $rules::cnt_width

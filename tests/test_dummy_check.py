@@ -22,7 +22,7 @@ ACTIV, POLY, CONT = LAYERS["activ_drw"], LAYERS["gatpoly_drw"], LAYERS["cont_drw
 PSD, NWELL = LAYERS["psd_drw"], LAYERS["nwell_drw"]
 
 BUILT = ("mosarray_p_abba_w1_nf4", "guardring_nwell_p_abba_w1_nf4", "diffpair_p_w1_nf4",
-         "crosspair_p_gates_w1p2_nf1", "mosarray_n_w1_nf2", "mosarray_te_tail")
+         "crosspair_te_latch_p", "mosarray_n_w1_nf2", "mosarray_te_tail")
 
 
 # Cells built by the generators, each in its own folder as make does
@@ -177,7 +177,7 @@ def test_shortened_dummy_from_the_fault_patch_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("side, name", [("left", "XDUMMYLEFT"), ("right", "XDUMMYRIGHT")])
 def test_just_short_dummy_at_the_least_length_fails(built, capsys, side, name):
-    case = "crosspair_p_gates_w1p2_nf1"
+    case = "crosspair_te_latch_p"
     gds = edited(built, case, lambda copy, gates: shorten(copy, gates[0 if side == "left" else -1], side, 5))
     code, lines = judge(capsys, gds, built[1], case)
     assert code == 1
@@ -186,7 +186,7 @@ def test_just_short_dummy_at_the_least_length_fails(built, capsys, side, name):
 
 
 def test_dummy_at_exactly_the_least_length_passes(built, capsys):
-    case = "crosspair_p_gates_w1p2_nf1"
+    case = "crosspair_te_latch_p"
     code, lines = judge(capsys, built[0] / case / (case + ".gds"), built[1], case)
     assert code == 0 and "L 0.130" in lines[0]
 

@@ -260,8 +260,8 @@ def test_missing_case_is_refused(tmp_path):
 
 # cases of the generators built on the MOS array
 CASES = ROOT / "tests" / "cases" / "primitives"
-PAIR_CASES = ["diffpair_n_w0p75_nf8", "diffpair_n_w2_nf4", "diffpair_p_w1_nf4",
-              "crosspair_n_gates_w0p6_nf1", "crosspair_p_gates_w1p2_nf1", "crosspair_n_latch_w1_nf2",
+PAIR_CASES = ["diffpair_te_input", "diffpair_n_w2_nf4", "diffpair_p_w1_nf4",
+              "crosspair_te_latch_n", "crosspair_te_latch_p", "crosspair_n_latch_w1_nf2",
               "mirror_n_w0p5_nf2_x4", "mirror_n_w1_nf2_x1", "mirror_p_w1_nf2_x2"]
 PORTS = {"diffpair": ["DA", "DB", "GA", "GB", "S", "B"],
          "crosspair latch": ["DA", "DB", "S", "B"],
@@ -343,7 +343,7 @@ def test_case_netlist_follows_the_parameters(tmp_path, name):
 
 
 def test_diffpair_netlist_counts_each_half_on_its_own(tmp_path):
-    lines, subckt, devices = netlist(case_params("diffpair_n_w0p75_nf8", nfb=4), tmp_path)
+    lines, subckt, devices = netlist(case_params("diffpair_te_input", nfb=4), tmp_path)
     assert [device[1:5] for device in devices if device[0].startswith("XA")] == [["DA", "GA", "S", "B"]] * 8
     assert [device[1:5] for device in devices if device[0].startswith("XB")] == [["DB", "GB", "S", "B"]] * 4
 
@@ -355,7 +355,7 @@ def test_latch_gates_cross_to_the_other_drain(tmp_path):
 
 
 def test_gates_wiring_brings_both_gates_out(tmp_path):
-    lines, subckt, devices = netlist(case_params("crosspair_n_gates_w0p6_nf1"), tmp_path)
+    lines, subckt, devices = netlist(case_params("crosspair_te_latch_n"), tmp_path)
     assert [device[1:5] for device in devices if device[0].startswith("XA")] == [["DA", "GA", "S", "B"]]
     assert [device[1:5] for device in devices if device[0].startswith("XB")] == [["DB", "GB", "S", "B"]]
 
@@ -368,9 +368,9 @@ def test_mirror_reference_is_diode_connected(tmp_path):
 
 # risers
 @pytest.mark.parametrize("name, sides", [
-    ("diffpair_n_w0p75_nf8", ["GA", "left", "GB", "right"]),
+    ("diffpair_te_input", ["GA", "left", "GB", "right"]),
     ("mirror_n_w0p5_nf2_x4", ["DREF", "left"]),
-    ("crosspair_n_gates_w0p6_nf1", []),
+    ("crosspair_te_latch_n", []),
 ])
 def test_riser_sides(tmp_path, name, sides):
     out = run_case(case_params(name), "puts [mosarray::jumpers [dict get $p array]]", tmp_path)
@@ -428,8 +428,8 @@ def axis(drawn):
 
 
 @pytest.mark.parametrize("name", [
-    "crosspair_n_gates_w0p6_nf1",
-    "crosspair_p_gates_w1p2_nf1",
+    "crosspair_te_latch_n",
+    "crosspair_te_latch_p",
     "crosspair_n_latch_w1_nf2",
 ])
 def test_crosspair_mirrors_onto_itself(tmp_path, name):
@@ -594,7 +594,7 @@ def centre(drawn):
     return (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
 
 
-@pytest.mark.parametrize("name", ["diffpair_n_w0p75_nf8", "diffpair_n_w2_nf4", "diffpair_p_w1_nf4"])
+@pytest.mark.parametrize("name", ["diffpair_te_input", "diffpair_n_w2_nf4", "diffpair_p_w1_nf4"])
 def test_diffpair_turns_onto_itself_with_a_and_b_exchanged(tmp_path, name):
     drawn = shapes(case_params(name), tmp_path)
     kept = records(drawn, {shape[1] for shape in drawn if shape[0] == "rect"}, pins=False)
@@ -602,7 +602,7 @@ def test_diffpair_turns_onto_itself_with_a_and_b_exchanged(tmp_path, name):
 
 
 def test_diffpair_with_a_planted_half_is_no_longer_symmetric(tmp_path):
-    drawn = shapes(case_params("diffpair_n_w0p75_nf8", nfb=4), tmp_path)
+    drawn = shapes(case_params("diffpair_te_input", nfb=4), tmp_path)
     kept = records(drawn, {shape[1] for shape in drawn if shape[0] == "rect"}, pins=False)
     assert unmatched(kept, rotated(kept, *centre(drawn)))
 
@@ -614,7 +614,7 @@ def track_heights(drawn, tracks):
 
 
 def test_source_track_lies_nearest_the_diffusion_and_the_drains_a_slot_beyond(tmp_path):
-    params = case_params("diffpair_n_w0p75_nf8")
+    params = case_params("diffpair_te_input")
     drawn = shapes(params, tmp_path)
     # the first row is turned, so its tracks lie above its diffusion, which spans y = 0 to w
     height = track_heights(drawn, ["S", "DA", "DB"])
@@ -677,3 +677,10 @@ def test_label_keeps_the_middle_when_it_is_free(tmp_path):
 def test_label_without_room_is_refused(tmp_path):
     code, out, err = tcl("draw::label_point {pin D m1 0 0 0.2 0.3} {{rect v1 0 0 0.2 0.3}}", tmp_path)
     assert code != 0 and "no room for its label" in err
+
+
+def test_devices_without_a_common_net_are_drawn_as_mirror_images(tmp_path):
+    params = ("type nmos w 1.5 l 0.13 pattern AB dummies 1 bulk VSS "
+              "devices {A {nf 1 d OUTP g CLK1 s DP} B {nf 1 d OUTN g CLK1 s DN}}")
+    out = tcl_ok(f"puts [mosarray::islands [mosarray::params {{{params}}}]]", tmp_path)
+    assert out.strip() == "{{VSS VSS} {{}}} {{DP OUTP} A} {{OUTN DN} B} {{VSS VSS} {{}}}"

@@ -151,3 +151,26 @@ def test_parser_refuses_a_complex_value(tmp_path):
     deck = deck_for(CASES[:1]).replace("let id_loss_pct = ", "let id_loss_pct = sqrt(-1) * ", 1)
     with pytest.raises(BenchError):
         figures(simulate(tmp_path / "run", deck, schematic(CASES[0])), 1)
+
+
+# A drain that is also a gate, as in the CLK1 generator's inverter chain, is driven as a drain.
+def test_inverter_chain_drives_its_middle_net_as_a_drain(tmp_path):
+    deck = deck_for(["mosarray_te_clk1_n"])
+    assert re.search(r"(?m)^Vmosarray_te_clk1_n_drain_CLKB ", deck)
+    assert "mosarray_te_clk1_n_kit" in deck and "ng=3" in deck
+    values = figures(simulate(tmp_path / "run", deck, schematic("mosarray_te_clk1_n")), 1)
+    assert abs(values[0]) < SCHEMATIC_TOLERANCE
+
+
+@pytest.mark.parametrize("nets, message", [
+    ("A {nf 1 d N g G s S} B {nf 1 d D g G2 s N}", "net N is both drain and source"),
+    ("A {nf 1 d N g G s S} B {nf 1 d D g N s S}", None),
+])
+def test_a_net_is_driven_only_where_its_levels_agree(tmp_path, nets, message):
+    path = tmp_path / "mosarray_roles.tcl"
+    path.write_text(f"generator mosarray\ntype nmos\nw 0.5\nl 0.13\npattern AB\nbulk S\ndevices {{{nets}}}\n")
+    done = generate(path)
+    if message:
+        assert done.returncode != 0 and message in done.stderr
+    else:
+        assert done.returncode == 0, done.stderr

@@ -104,7 +104,8 @@ def test_crosspair_gate_source_against_the_small_signal_balance(tmp_path):
     names = cases("crosspair")
     cells = {name: schematic(name) for name in names}
     for name in names:
-        gate = "DB" if "latch" in name else "GA"
+        latch = "wiring latch" in (CASE_DIR / f"{name}.tcl").read_text()
+        gate = "DB" if latch else "GA"
         cells[name] = gate_source(cells[name], "A", gate, "1m")
     values = run(tmp_path / "run", "crosspair", cells)
     for name, value in values.items():
@@ -214,7 +215,7 @@ def test_extracted_drain_capacitance_against_the_hand_sum(tmp_path):
     # What the extraction adds to each drain, as the bench reads it, is the sum of the extracted
     # capacitors on that drain, because every other net is held by a source.
     import wiring_cap
-    cell = "diffpair_n_w0p75_nf8"
+    cell = "diffpair_te_input"
     netlist = extracted(cell)
     with_wires = drain_caps(tmp_path / "wires", {cell: netlist})[cell]
     bare = drain_caps(tmp_path / "bare", {cell: without_capacitors(netlist)})[cell]

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZE = ROOT / "blocks" / "te_comparator" / "size.tcl"
 CASES = ROOT / "tests" / "cases" / "size"
 START = CASES / "start.tcl"
+START_DRAWN = CASES / "start_drawn.tcl"
 FAKE = CASES / "fake_transient.spice"
 
 # Relative bands around 1, each well inside a factor of 2. At L = 0.13 um the square law of (8)
@@ -310,7 +311,7 @@ def test_sizes_bad_finger_count_fails(tmp_path):
 
 def sweep_run(tmp_path, deck=FAKE, *extra):
     return size("--out", tmp_path / "sizes.tcl", "--report", tmp_path / "report.md",
-                "--work", tmp_path / "work", "--start", START, "--deck", f"transient={deck}",
+                "--work", tmp_path / "work", "--start", START_DRAWN, "--deck", f"transient={deck}",
                 "--benches", "transient", "--corners", "ss_1v08_125", "--no-probe",
                 "--no-branches", "--no-faults", "--sweep", CASES / "sweep_none.tcl", *extra)
 
@@ -321,7 +322,7 @@ def test_sweep_with_fake_bench(tmp_path):
     report = (tmp_path / "report.md").read_text()
     assert re.search(r"\| delay \| transient\.delay_ps \(ps\) \| 320 \| ss_1v08_125, Vcm 0\.9 V \|", report)
     assert "| sign | transient.sign_ratio | 0.8 |" in report
-    for index, fingers in [(1, 6), (2, 8)]:
+    for index, fingers in [(1, 4), (2, 8)]:
         netlist = (tmp_path / "work" / f"c00{index}" / "te_comparator.spice").read_text()
         for device in ("XM8", "XM9"):
             assert re.search(rf"^{device} .* w={0.75 * fingers:g}u l=0.2u ng={fingers} ", netlist, re.M)
@@ -329,19 +330,19 @@ def test_sweep_with_fake_bench(tmp_path):
     assert re.search(r"^vdd_v = 1\.08", log, re.M)
     assert all(float(value) < 100 for value in re.findall(r"^supply_ua = (\S+)", log, re.M))
     written = (tmp_path / "sizes.tcl").read_text()
-    assert "variable M8_nf 6" in written and "variable M9_nf 6" in written
+    assert "variable M8_nf 4" in written and "variable M9_nf 4" in written
 
 
 def test_changes_are_against_the_start_when_it_is_overwritten(tmp_path):
     sizes = tmp_path / "sizes.tcl"
-    shutil.copy(START, sizes)
+    shutil.copy(START_DRAWN, sizes)
     done = size("--out", sizes, "--report", tmp_path / "report.md", "--work", tmp_path / "work",
                 "--start", sizes, "--deck", f"transient={FAKE}", "--benches", "transient",
                 "--corners", "ss_1v08_125", "--no-probe", "--no-branches", "--no-faults",
                 "--sweep", CASES / "sweep_two.tcl")
     assert done.returncode == 2, done.stderr
     report = (tmp_path / "report.md").read_text()
-    assert re.search(r"^\| \S+/c001 \| M8_nf 6, M9_nf 6 \|", report, re.M)
+    assert re.search(r"^\| \S+/c001 \| M8_nf 4, M9_nf 4 \|", report, re.M)
     assert re.search(r"^\| \S+/c002 \|  \|", report, re.M)
 
 
@@ -352,7 +353,7 @@ def test_reported_row_has_no_status_of_its_own():
 
 def test_offset_samples_with_fixed_seeds(tmp_path):
     done = size("--out", tmp_path / "sizes.tcl", "--report", tmp_path / "report.md",
-                "--work", tmp_path / "work", "--start", START, "--no-probe",
+                "--work", tmp_path / "work", "--start", START_DRAWN, "--no-probe",
                 "--deck", f"offset={CASES / 'fake_offset.spice'}", "--benches", "offset",
                 "--corners", "tt_1v20_27", "--samples", "3", "--final-samples", "4",
                 "--no-split", "--no-faults", "--sweep", CASES / "sweep_none.tcl")
@@ -453,7 +454,7 @@ def test_groups_leave_the_rest():
 
 def test_offset_split_with_fake_bench(tmp_path):
     done = size("--out", tmp_path / "sizes.tcl", "--report", tmp_path / "report.md",
-                "--work", tmp_path / "work", "--start", START, "--no-probe", "--no-faults",
+                "--work", tmp_path / "work", "--start", START_DRAWN, "--no-probe", "--no-faults",
                 "--deck", f"offset={CASES / 'fake_offset.spice'}", "--benches", "offset",
                 "--corners", "tt_1v20_27", "--samples", "5", "--final-samples", "5",
                 "--sweep", CASES / "sweep_none.tcl")
@@ -543,7 +544,7 @@ def test_fault_patch_that_cannot_apply_fails(tmp_path, patch):
 
 def test_fault_not_caught_is_reported(tmp_path):
     done = size("--out", tmp_path / "sizes.tcl", "--report", tmp_path / "report.md",
-                "--work", tmp_path / "work", "--start", START, "--deck", f"transient={FAKE}",
+                "--work", tmp_path / "work", "--start", START_DRAWN, "--deck", f"transient={FAKE}",
                 "--benches", "transient", "--corners", "ss_1v08_125", "--no-probe", "--no-branches",
                 "--sweep", CASES / "sweep_none.tcl")
     assert done.returncode == 2, done.stderr
@@ -746,3 +747,13 @@ def test_dt_sweep_refuses_odd_reset_fingers(tmp_path):
                 "--work", tmp_path / "work", "--start", DT_START, "--sweep", sweep)
     assert done.returncode == 1
     assert "every candidate of the sweep fails a requirement" in done.stderr
+
+
+def test_sweep_drops_sizes_the_generators_cannot_draw(tmp_path):
+    # MD0 at 1.0 um beside MD2 at 0.5 um cannot share the CLK1 generator's NMOS array.
+    sweep = tmp_path / "sweep.tcl"
+    sweep.write_text("set sweep {\n    MD0_w {0.5 1.0}\n}\nset follow {}\nset require {}\n")
+    done = sweep_run(tmp_path, FAKE, "--sweep", sweep, "--no-split")
+    assert "1 candidates cannot be drawn" in done.stdout, done.stdout + done.stderr
+    assert "mosarray_te_clk1_n: MD0, MD2 differ in w" in done.stdout
+    assert (tmp_path / "work" / "c001").is_dir() and not (tmp_path / "work" / "c002").exists()

@@ -4,9 +4,10 @@
 # Each variable takes every value of its list and the grid is their product. Variables left out
 # keep the start point's value.
 set sweep {
-    M4_w {0.6 0.8}
-    M4_l {0.13 0.18}
-    MD3_w {0.7 1.0}
+    MD0_w {0.5}
+    MD0_nf {2}
+    MD3_w {0.5}
+    MD3_nf {3}
 }
 
 # Matched devices copy their leader: a device name copies w, l and nf, a variable name only itself
@@ -27,6 +28,7 @@ set require {
 # Library and command line
 set size_dir [file dirname [file normalize [info script]]]
 source [file join [file dirname $size_dir] netlist.tcl]
+source [file join $size_dir groups.tcl]
 foreach part {run rows probe split main} {
     source [file join $size_dir size_$part.tcl]
 }

@@ -195,7 +195,10 @@ proc size::candidates {start sweep follow require} {
         set points $grown
     }
 
+    # The TE comparator's sizes must also be drawable by the generators as its device groups.
+    variable cell
     set kept {}
+    set undrawn {}
     foreach point $points {
         set point [apply_follow $point $follow]
         set keep 1
@@ -205,12 +208,20 @@ proc size::candidates {start sweep follow require} {
                 break
             }
         }
+        if {$keep && $cell eq "te_comparator" && [catch {groups::check $point} message]} {
+            lappend undrawn $message
+            set keep 0
+        }
         if {$keep && $point ni $kept} {
             lappend kept $point
         }
     }
+    if {[llength $undrawn]} {
+        puts "size.tcl: [llength $undrawn] candidates cannot be drawn, the first because\
+            [lindex $undrawn 0]"
+    }
     if {[llength $kept] == 0} {
-        error "every candidate of the sweep fails a requirement"
+        error "every candidate of the sweep fails a requirement or cannot be drawn"
     }
     return $kept
 }

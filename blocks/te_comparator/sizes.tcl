@@ -39,16 +39,16 @@ namespace eval te_comparator {
     variable M13_w 0.4
     variable M13_l 0.13
     variable M13_nf 1
-    variable MD0_w 1.0
+    variable MD0_w 0.5
     variable MD0_l 0.13
-    variable MD0_nf 1
+    variable MD0_nf 2
     variable MD1_w 0.5
     variable MD1_l 0.13
     variable MD1_nf 1
     variable MD2_w 0.5
     variable MD2_l 0.13
     variable MD2_nf 1
-    variable MD3_w 0.7
+    variable MD3_w 0.5
     variable MD3_l 0.13
-    variable MD3_nf 2
+    variable MD3_nf 3
 }

@@ -105,45 +105,3 @@ C {lab_pin.sym} 120 -280 0 1 {name=l69 lab=CLK1}
 C {lab_pin.sym} 80 -250 0 0 {name=l70 lab=CLKB}
 C {lab_pin.sym} 120 -220 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 120 -250 0 1 {name=l72 lab=VSS}
-T {edge dummies of the pairs: gate on the bulk,
-both diffusions on the outer net of the row} 960 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MEOUTP l="tcleval([set te_comparator::M0_l]u)" w="tcleval([set te_comparator::M0_w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -730 0 1 {name=lMEOUTPs lab=OUTP}
-C {lab_pin.sym} 980 -700 0 0 {name=lMEOUTPg lab=VDD}
-C {lab_pin.sym} 1020 -670 0 1 {name=lMEOUTPd lab=OUTP}
-C {lab_pin.sym} 1020 -700 0 1 {name=lMEOUTPb lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -700 0 0 {name=MEOUTN l="tcleval([set te_comparator::M1_l]u)" w="tcleval([set te_comparator::M1_w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -730 0 1 {name=lMEOUTNs lab=OUTN}
-C {lab_pin.sym} 1140 -700 0 0 {name=lMEOUTNg lab=VDD}
-C {lab_pin.sym} 1180 -670 0 1 {name=lMEOUTNd lab=OUTN}
-C {lab_pin.sym} 1180 -700 0 1 {name=lMEOUTNb lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MEDP l="tcleval([set te_comparator::M4_l]u)" w="tcleval([set te_comparator::M4_w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 1 {name=lMEDPd lab=DP}
-C {lab_pin.sym} 980 -300 0 0 {name=lMEDPg lab=VSS}
-C {lab_pin.sym} 1020 -270 0 1 {name=lMEDPs lab=DP}
-C {lab_pin.sym} 1020 -300 0 1 {name=lMEDPb lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -300 0 0 {name=MEDN l="tcleval([set te_comparator::M5_l]u)" w="tcleval([set te_comparator::M5_w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 -330 0 1 {name=lMEDNd lab=DN}
-C {lab_pin.sym} 1140 -300 0 0 {name=lMEDNg lab=VSS}
-C {lab_pin.sym} 1180 -270 0 1 {name=lMEDNs lab=DN}
-C {lab_pin.sym} 1180 -300 0 1 {name=lMEDNb lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MEX1 l="tcleval([set te_comparator::M8_l]u)" w="tcleval([set te_comparator::M8_w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 1 {name=lMEX1d lab=X}
-C {lab_pin.sym} 980 100 0 0 {name=lMEX1g lab=VSS}
-C {lab_pin.sym} 1020 130 0 1 {name=lMEX1s lab=X}
-C {lab_pin.sym} 1020 100 0 1 {name=lMEX1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 0 0 {name=MEX2 l="tcleval([set te_comparator::M8_l]u)" w="tcleval([set te_comparator::M8_w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 70 0 1 {name=lMEX2d lab=X}
-C {lab_pin.sym} 1140 100 0 0 {name=lMEX2g lab=VSS}
-C {lab_pin.sym} 1180 130 0 1 {name=lMEX2s lab=X}
-C {lab_pin.sym} 1180 100 0 1 {name=lMEX2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 100 0 0 {name=MEX3 l="tcleval([set te_comparator::M9_l]u)" w="tcleval([set te_comparator::M9_w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 70 0 1 {name=lMEX3d lab=X}
-C {lab_pin.sym} 1300 100 0 0 {name=lMEX3g lab=VSS}
-C {lab_pin.sym} 1340 130 0 1 {name=lMEX3s lab=X}
-C {lab_pin.sym} 1340 100 0 1 {name=lMEX3b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 100 0 0 {name=MEX4 l="tcleval([set te_comparator::M9_l]u)" w="tcleval([set te_comparator::M9_w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 1 {name=lMEX4d lab=X}
-C {lab_pin.sym} 1460 100 0 0 {name=lMEX4g lab=VSS}
-C {lab_pin.sym} 1500 130 0 1 {name=lMEX4s lab=X}
-C {lab_pin.sym} 1500 100 0 1 {name=lMEX4b lab=VSS}
