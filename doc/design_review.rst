@@ -85,10 +85,12 @@ four feasibility probes of the comparator in the kit.
        checks/lvs_klayout.py therefore hands the kit a copy of our netlist in its own form, with kit
        MOS calls as M cards and exactly those devices left out whose four terminals share one net.
        Signoff's netgen drops shorted dummies on both sides and reads our netlist as written.
-     - ``make lvs-klayout`` matches all fifteen primitive cases. Seven of them have island dummies,
-       which both sides leave out. The six pairs have edge dummies, which carry the row's outer net
-       on both diffusions and are therefore kept and compared. tests/test_lvs_klayout.py runs the kit on mosarray_p_abba_w1_nf4 with the merged netlist, and
-       ``signoff run signoff/primitives.toml`` matches all fifteen in its lvs check.
+     - ``make lvs-klayout`` matches all twenty-two primitive cases. Most have island dummies, which
+       both sides leave out. Three pairs (diffpair_n_w2_nf4, diffpair_p_w1_nf4 and
+       crosspair_n_latch_w1_nf2) have edge dummies, which carry the row's outer net on both
+       diffusions and are therefore kept and compared. tests/test_lvs_klayout.py runs the kit on
+       mosarray_p_abba_w1_nf4 with the merged netlist, and ``signoff run signoff/primitives.toml``
+       matches all twenty-two in its lvs check.
    * - R6
      - serious
      - The comparator configuration took its corners and offset rows from a separate range file.
@@ -225,6 +227,74 @@ four feasibility probes of the comparator in the kit.
        not in the cell for the reasons its record gives. Open until the first extraction, which
        will set the allowance net by net.
 
+Device groups
+-------------
+
+A later review read the layout plan against the built generators and the sizes of main 0993c09, and
+found that the comparator's device groups could not be drawn as planned and that the input pair as
+drawn unbalanced the comparator. doc/device_groups.md holds the group cells, their pictures and
+the wiring capacitance of each before and after. "Library run" below is ``signoff run
+signoff/primitives.toml`` on 9296ded (SIGNOFF PASS), "release run" is ``signoff run
+signoff/primitives-full.toml --release`` on the same commit (SIGNOFF PASS), and "TE run" is
+``signoff run signoff/te_comparator.toml`` on it (SIGNOFF OPEN, every failing item pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R18
+     - serious
+     - The generators could not draw the groups at the sizes of sizes.tcl. The tail (four fingers
+       of 0.15 um) was refused for want of room for a contact, M6-7 and M2-3 in ABBA with one finger
+       each did not split over the pattern, and an array holds one width and type, which the CLK1
+       generator's four devices did not share.
+     - The MOS array draws fingers from 0.15 um in the kit's narrow form. One-finger pairs are drawn
+       AB, and two devices without a common net as mirror images. MD0 became two fingers and MD3
+       three fingers of 0.5 um, so the CLK1 generator is one NMOS and one PMOS array. groups.tcl maps
+       every group to its generator, and size.tcl drops any candidate that a generator refuses.
+     - Ten group cells, mosarray_te_tail and mosarray_te_tail_quarter among them, pass drc, lvs, pex
+       and the benches in the library run. tests/test_groups.py holds the cases to sizes.tcl and
+       plants sizes that cannot be drawn, which must be refused, and tests/test_size.py a sweep
+       that holds one. The new sizes give 318.2 ps, 141.3 fJ, 6.64 mV and a sign of 0.753 on the
+       schematic in the TE run (blocks/te_comparator/sizing.md gives the crossings), and
+       tail_quarter_width is caught there.
+   * - R19
+     - serious
+     - Edge dummies are not shorted devices, so netgen keeps them and a block schematic without
+       them does not match, and they load X, OUT and D unseen by the sizing.
+     - The groups draw island dummies, which netgen drops on both sides. Edge dummies drawn into the
+       schematic cost 55 ps at ss, 1.08 V, 125 C and 13 fJ at tt and failed both rows (123fc05),
+       and buy no matching between A and B in these patterns.
+     - tests/test_groups.py holds the schematic's edge dummies to the list groups.tcl gives, which
+       is empty, and shows a missing one seen. The TE run holds every schematic row it held before.
+   * - R21
+     - serious
+     - The input pair as drawn had 0.5 fF more on DB than on DA (-4.9 %), which gave -2.47 mV of
+       systematic offset with mismatch off and wrong 2 mV decisions at tt. Its drain tracks coupled
+       4.6 and 4.8 fF to the source track X.
+     - The pair's rows face each other and are images under a half turn with A and B exchanged,
+       its source track lies nearest the diffusion and its drain tracks a free slot beyond, and each
+       strip ends at its own track. The diffpair bench prints drain_cap_mismatch_pct.
+     - The locked row diffpair_drain_balance on every diffpair case, at three corners in the library
+       run (-0.021 % for diffpair_te_input) and at every crossing in the release run (worst
+       +0.147 %). The bench's reading is held to the hand sum of the extracted capacitors on each
+       drain (tests/test_primitive_benches.py). Each drain of diffpair_te_input carries 1.1 fF to X,
+       against 5.0 and 5.2 fF drawn stacked (doc/device_groups.md). The systematic offset and the
+       2 mV decisions of the whole comparator after extraction wait for its layout.
+
+Two more faults of the library came up while the groups were built. A PMOS array's n-well tap was
+drawn with Magic's ntap type, which writes nBuLay under the whole well. Magic read a small such
+well back as a PNP and extracted no transistor, so mosarray_te_precharge and mosarray_te_clk1_p
+failed LVS; the taps are now n-substrate diffusion (nsd) and no cell carries nBuLay. A port label
+drawn over the whole pin was cut down by Magic to one tile where vias break the metal, so a guard
+ring around the pair labelled DA elsewhere than the pair did; labels are now points on plain metal
+(tests/test_generators.py).
+
 Dummies
 -------
 
@@ -260,6 +330,8 @@ These findings are not closed by a run yet:
 - R4 and R17: the energy allowance for wiring is set against the first extraction, which needs the
   layout.
 - R8: the comparators' release runs are not built yet.
+- R21: the comparator's own systematic offset and 2 mV decisions after extraction wait for its
+  layout; the pair cell is balanced.
 - R14: offset at fs, 1.08 V, -40 C and ss, 1.08 V, 125 C misses the 8 mV and 24 mV rows over 200
   samples, so the release run will miss them.
 

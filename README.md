@@ -8,9 +8,9 @@ The library is proved on a two-stage dynamic comparator with a transconductance-
 
 | Primitive | Generator | Status |
 |---|---|---|
-| MOS array (rows such as ABBA or ABBA/BAAB, shared diffusion, end dummies, Metal2 straps) | primitives/mosarray.tcl | built, five cases |
+| MOS array (rows such as ABBA or ABBA/BAAB, shared diffusion, end dummies, Metal2 straps, fingers from 0.15 um) | primitives/mosarray.tcl | built, ten cases |
 | guard ring (p+ substrate ring, or n+ ring in its own n-well) | primitives/guardring.tcl | built, three cases |
-| differential pair (two-dimensional common centroid, end dummies) | primitives/diffpair.tcl | built, three cases |
+| differential pair (two-dimensional common centroid, rows facing, DA and DB images of each other, end dummies) | primitives/diffpair.tcl | built, three cases |
 | cross-coupled pair (latch wired inside, or gates brought out) | primitives/crosspair.tcl | built, three cases |
 | current mirror (diode-connected reference, ratio N, interleaved) | primitives/mirror.tcl | built, three cases |
 
@@ -105,7 +105,15 @@ pattern ABBA/BAAB           wiring latch                pattern OROORO
 
 All of them take `dummies` and `strap_w` as the MOS array does. The two pairs default to edge
 dummies and the mirror to island dummies. A latch is drawn in one row of the form A..AB..B only,
-because its cross wiring is drawn for that row.
+because its cross wiring is drawn for that row. The differential pair is drawn with the array's
+`rows facing` and `tracks source_apart` (below), and its two rows must be images of each other
+under a half turn with A and B exchanged, as ABBA/BAAB is, for DA and DB to come out alike.
+
+The device groups of the TE comparator are cases too, named `GENERATOR_te_GROUP` (for example
+`diffpair_te_input` for M8-9 and `mosarray_te_tail` for M10-11). They are written from
+blocks/te_comparator/sizes.tcl by `make groups` (blocks/te_comparator/groups.tcl), which holds the
+mapping from each group to its generator, pattern and block nets in one place, and a test holds the
+committed files to it.
 
 ## Layout
 
@@ -116,8 +124,25 @@ because its cross wiring is drawn for that row.
 | Metal3 | risers joining the tracks of a drain or source net over several rows, and the crossing of the latch wiring |
 
 Straps and tracks whose nets lie side by side share one height, so the two halves of a pair such
-as AB are mirror images. Rows of a multi-row pattern are stacked the same way up, each with its own
-dummies and tap rail, and the second row lists its devices in reverse so that A and B swap heights.
+as AB are mirror images. Two devices that share no net (the switches M2-3) are drawn as mirror
+images too: an island that can share a column with neither neighbour is turned the other way from
+the one before it. Each Metal1 strip runs down only as far as its own track. Rows of a multi-row
+pattern are stacked the same way up (`rows stacked`, the default), each with its own dummies and tap
+rail, and the second row lists its devices in reverse so that A and B swap heights.
+
+The array takes two more parameters for a differential pair:
+
+| Parameter | Values | Draws |
+|---|---|---|
+| `rows` | `stacked` (default), `facing` | with `facing` every other row, from the first, is turned upside down, so that pairs of rows face each other across their tracks and tap rails, and the Metal3 risers keep a free pitch between them |
+| `tracks` | `devices` (default), `source_apart` | with `source_apart` the source tracks lie nearest the diffusion and the drain tracks one empty slot further on, and each track runs only over its own columns and on to its riser |
+
+With both, the pair's two rows are images of each other under a half turn, so DA and DB see the
+same wiring. In the TE comparator's input pair (diffpair_te_input) each drain carries 3.0 fF of
+wiring, 1.1 fF of it to the source track X, against 6.3 and 6.9 fF (5.0 and 5.2 fF to X) in the same
+case drawn stacked, and the drain capacitances agree within 0.03 % (doc/device_groups.md gives the
+runs).
+
 The latch wiring crosses twice, DA in Metal2 under DB in Metal3 and then the other way round.
 With one crossing, the Metal3 side had 0.08 fF more to the bulk and the latch 680 uV of offset, in
 an extraction by `signoff extract` run through the crosspair deck at tt that was not kept.
@@ -132,8 +157,14 @@ a pad is run on downwards until its area meets M1.d. Magic extracts each narrow 
 kit's KLayout LVS reads the tail of the TE comparator (mosarray_te_tail, four fingers of 0.15 um)
 as one merged device of 0.6 um and its one-finger fault (mosarray_te_tail_quarter) as 0.15 um.
 
-Every port is labelled on metal in the cell. Rules the generators use are kept in
-`primitives/rules.tcl`, each with its section of the SG13G2 Layout Rules.
+Every port is labelled on metal in the cell, with a point label at the middle of its pin or, where
+a cut lies there, at the middle of the nearest stretch of plain metal. A label drawn over the whole
+pin is cut down by Magic to one tile where vias break the metal, and moved onto a cut's own layer,
+so the same pin came out labelled differently in the cell and in a guard ring around it. The n-well
+tap rails and rings are drawn with Magic's n-substrate diffusion (nsd). Its ntap type, used before,
+made Magic write nBuLay under every n-well, and in a small PMOS array (mosarray_te_precharge)
+Magic then read the well back as a PNP and extracted no transistor. Rules the generators use are
+kept in `primitives/rules.tcl`, each with its section of the SG13G2 Layout Rules.
 
 ## Sign-off
 
@@ -142,15 +173,13 @@ ranges, the Release 1 gate with `--release`) include their locked limits and
 `signoff/primitives-library.toml`, which holds every case as a cell with R and C extraction, the four
 primitive benches and the faults ring_gap (one side of every guard ring left out, which the ring
 check must catch) and dummy_short (the left island dummy of each row drawn 0.02 um short, which
-the dummy check must catch). The library gains the locked row diffpair_drain_balance, which no
-bench prints yet, so it stands in signoff/pending and `signoff run signoff/primitives.toml` ends in
-SIGNOFF OPEN until it is built. Each bench deck is written from the cases by a Tcl script
-and prints its figure once for each case:
+the dummy check must catch). Each bench deck is written from the cases by a Tcl script and prints
+its figures once for each case:
 
 | Deck | Written by | Figure |
 |---|---|---|
 | build/benches/mosarray.sp | benches/mosarray.tcl | id_loss_pct, the array against one kit device of the same W, L and fingers at Vgs = Vds = VDD |
-| build/benches/diffpair.sp | benches/primitives.tcl | offset_uv, V(GA) - V(GB) where the drains cross in a DC sweep, with equal resistive loads |
+| build/benches/diffpair.sp | benches/primitives.tcl | offset_uv, V(GA) - V(GB) where the drains cross in a DC sweep, with equal resistive loads; drain_cap_da_ff and drain_cap_db_ff, each drain's capacitance at 1 GHz in a copy of the pair with every terminal held at the first copy's bias, and drain_cap_mismatch_pct = 100 (C(DA) / C(DB) - 1) |
 | build/benches/crosspair.sp | benches/primitives.tcl | offset_uv, the drain difference at release that leaves the decision at even odds (24 bisection steps over +-10 mV, 20 fF a drain) |
 | build/benches/mirror.sp | benches/primitives.tcl | ratio_err_pct, with DOUT held at V(DREF) by an ideal follower |
 
@@ -158,10 +187,14 @@ The pair and mirror benches bias each case from a kit device of its own size at 
 with Vth read from the model at the corner, and the tails are ideal sources of twice that current.
 tests/test_primitive_benches.py plants a 1 mV gate source or an extra finger into each and checks
 the figure against the hand result (exactly -1 mV for the pair, Vx gm / (gm - gds) for the
-cross-coupled pair, 12.5 % for one output finger more of the 1:4 mirror).
+cross-coupled pair, 12.5 % for one output finger more of the 1:4 mirror). A 1 fF capacitor planted
+on one drain must read as 1 fF more on that drain, with the sign of the mismatch following it, and on
+the extracted diffpair_te_input what the extraction adds to each drain must equal the sum of the
+extracted capacitors on it (`checks/wiring_cap.py`) within 1 %.
 
 `signoff/te_comparator.toml` holds the TE comparator on its schematic at the six
-corners of the short run, with 30 mismatch samples of the offset at tt, and the faults
+corners of the short run, with 30 mismatch samples of the offset at tt and again at ff, 1.08 V,
+125 C for the rows offset_sigma_hot and offset_3sigma_hot, and the faults
 input_half_width (M8 at half the fingers of M9, which must fail offset_3sigma) and
 tail_quarter_width (one of the four tail fingers, which must fail delay). The specification is
 locked: each configuration includes exactly its locked `NAME.limits.toml`, copied from the project's
@@ -171,11 +204,16 @@ lock with `rsync -rl --exclude pending`. What is not built or not met yet stands
 ## TE comparator
 
 The schematic follows the device table of the plan. The tail M10-11 is one device of M10_nf
-fingers of 0.15 um in the schematic, which the layout will draw as two halves on the axis, so the
-planted fault tail_quarter_width can leave three of four fingers out. CLK1 comes from two
-minimum-length inverters skewed for a fast rising edge (MD0-MD3). There is no kickback
-compensation in the cell: the kickback row is unmet and its attempts are recorded in
-doc/attempts/.
+fingers of 0.15 um in the schematic, which the layout draws as one array of narrow fingers on the
+axis, so the planted fault tail_quarter_width can leave three of four fingers out. CLK1 comes from
+two minimum-length inverters skewed for a fast rising edge (MD0-MD3), whose fingers are all 0.5 um
+so that each device type is one array. There is no kickback compensation in the cell: the kickback
+row is unmet and its attempts are recorded in doc/attempts/.
+
+Each device group is a primitive cell at the sizes of sizes.tcl (doc/device_groups.md). size.tcl
+passes every candidate through blocks/te_comparator/groups.tcl and drops those that a generator
+cannot draw, with the first reason in its output. The groups take island dummies, which LVS leaves
+out, so the schematic carries none.
 
 | Testbench | Figures |
 |---|---|
@@ -192,7 +230,9 @@ brings no decision within its evaluation half period counts the half period as i
 2 mV cycle without one gives a sign figure near 0, so a dead latch fails the rows and never stops
 the run. sizes.tcl is read by xschem through the project's xschemrc, so
 the schematic and the netlists always carry the sizes of the file. blocks/te_comparator/sizing.md
-is the margin report of the last sizing run. Besides the margins it lists every row at each corner
+is the margin report of the last sizing run, of the one point that gave the CLK1 generator fingers of
+one width, and sizing_sweep.md that of the sweep of eight candidates before it (size.tcl at
+74af682), which chose the other sizes. Besides the margins it lists every row at each corner
 and common mode it was run at, the offset sigma of each device group with the other groups'
 mismatch off, the energy of each VDD branch, and the faults that change sizes.tcl planted on the
 chosen point. `tclsh blocks/te_comparator/size.tcl energy` prints the branch energies of the
@@ -280,6 +320,13 @@ sign-off run at tt_1v20_27, after checking that CACE netlisted the same devices 
   terminal or to none depending on the side, so the extracted junction areas of DA and DB differ in
   a mirror-symmetric pair. The gates-out cross-coupled pairs, whose wiring capacitances extract
   equal, read up to 21 uV from this alone over the release run.
+- An edge dummy is extracted with as=0 for the diffusion it shares, and the kit's model then
+  computes both of its junctions as for a lone device, so in simulation it loads its net more than
+  its drawn diffusion does. This is one reason the TE comparator's groups take island dummies
+  (doc/device_groups.md).
+- The differential pair balances DA and DB only for patterns whose two rows are images of each
+  other under a half turn with A and B exchanged. Another pattern is drawn as asked and left to
+  the row diffpair_drain_balance.
 - The kit's models carry no stress terms, so no bench shows what the edge dummies of the pairs
   do on silicon. The dummy check holds each dummy to its drawn place and size, which is what the
   stress and etch of the end fingers depend on, but it does not estimate those effects.
