@@ -333,15 +333,18 @@ namespace eval mosarray {
         dict for {name device} [dict get $p devices] {
             lappend drains [dict get $device d]
         }
-        set sources [lmap net $tracks {expr {$net in $drains ? [continue] : $net}}]
+        set sources {}
+        set others {}
+        foreach net $tracks {
+            if {$net in $drains} { lappend others $net } else { lappend sources $net }
+        }
         set taken [slots $sources $extents $space]
         set first [expr {[llength $sources] ? [tcl::mathfunc::max {*}[dict values $taken]] + 2 : 0}]
         set lowest {}
-        foreach net $tracks {
-            if {$net ni $sources} { dict set lowest $net $first }
+        foreach net $others {
+            dict set lowest $net $first
         }
-        return [slots [concat $sources [lmap net $tracks {expr {$net in $sources ? [continue] : $net}}]] \
-                    $extents $space $lowest]
+        return [slots [concat $sources $others] $extents $space $lowest]
     }
 
     # One row with the bottom of its contact diffusion at y = 0. Besides its shapes it gives

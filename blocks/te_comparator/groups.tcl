@@ -6,7 +6,7 @@
 namespace eval groups {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # name, device group, generator and the block net on each port of the cell
+    # cell -> the devices it draws, and the block net of each port that is not named after one
     variable table {
         diffpair_te_input    {M8-9 {DA BP DB BN GA INP GB INN S X B VSS}}
         crosspair_te_latch_p {M0-1 {DA OUTP DB OUTN GA DN GB DP S VDD B VDD}}
@@ -31,24 +31,22 @@ proc groups::size {sizes name} {
 # Devices drawn side by side in one array or pair must agree in width and length.
 proc groups::same {sizes devices what} {
     foreach key {w l} {
-        set values [lsort -unique [lmap device $devices {size $sizes ${device}_$key}]]
+        set values [lsort -real -unique [lmap device $devices {size $sizes ${device}_$key}]]
         if {[llength $values] > 1} {
             error "$what: [join $devices {, }] differ in $key ([join $values {, }]), and one array holds one width and length"
         }
     }
 }
 
-# A matched pair of one finger each sits side by side; more are drawn in common centroid.
+# An even finger count a device is drawn in common centroid, an odd one side by side.
 proc groups::pattern {nf} {
     return [expr {$nf % 2 ? "AB" : "ABBA"}]
 }
 
 proc groups::pair {sizes first second what} {
     same $sizes [list $first $second] $what
-    foreach key {nf} {
-        if {[size $sizes ${first}_$key] != [size $sizes ${second}_$key]} {
-            error "$what: $first and $second differ in fingers"
-        }
+    if {[size $sizes ${first}_nf] != [size $sizes ${second}_nf]} {
+        error "$what: $first and $second differ in fingers"
     }
 }
 
@@ -57,7 +55,7 @@ proc groups::pair {sizes first second what} {
 # The pairs take island dummies, not the edge dummies that the pair generators draw by default. Both
 # patterns give A and B the same row ends, so edge dummies would not improve their matching, and
 # in the models they load X, OUT and D: on the schematic they cost 55 ps of delay at ss, 1.08 V,
-# 125 C and 13 fJ at tt (doc/group_wiring.md).
+# 125 C and 13 fJ at tt (doc/device_groups.md).
 proc groups::cases {sizes} {
     set cases [dict create]
     foreach {name first second type} {crosspair_te_latch_p M0 M1 pmos crosspair_te_latch_n M4 M5 nmos} {
@@ -115,12 +113,17 @@ proc groups::cases {sizes} {
     return $cases
 }
 
-# Every group through its generator's own checks: an error names the first that cannot be drawn.
-proc groups::check {sizes} {
+# the generators, sourced once
+proc groups::library {} {
     variable root
     if {[info commands ::mosarray::params] eq ""} {
         uplevel #0 [list source [file join $root primitives library.tcl]]
     }
+}
+
+# Every group through its generator's own checks: an error names the first that cannot be drawn.
+proc groups::check {sizes} {
+    library
     dict for {name params} [cases $sizes] {
         set generator [dict get $params generator]
         if {[catch {${generator}::params $params} message]} {
@@ -142,10 +145,7 @@ proc groups::net {name port} {
 # The edge dummies that the block schematic must carry: type, drain and source net, gate and
 # bulk net, w and l, one list a dummy
 proc groups::dummies {sizes} {
-    variable root
-    if {[info commands ::mosarray::params] eq ""} {
-        uplevel #0 [list source [file join $root primitives library.tcl]]
-    }
+    library
     set found {}
     dict for {name params} [cases $sizes] {
         set generator [dict get $params generator]
