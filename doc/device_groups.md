@@ -50,10 +50,11 @@ DN), they gave a worst delay of 373.2 ps at ss, 1.08 V, 125 C and 154.1 fJ at tt
 `signoff sim signoff/te_comparator.toml transient --schematic` runs on the same schematic (not
 kept), leaving them all out gave 317.6 ps and 141.0 fJ, and keeping one group at a time showed
 that the four on X cost 42 ps and 8.8 fJ, the two on OUT 17 ps and 3.0 fJ and the two on D 8 ps and
-1.4 fJ. Much of it is the model. Magic gives the inner diffusion of an edge dummy to its neighbour
-and reports as=0 for the dummy, and the kit's model then computes both junctions of the dummy as if
-it stood alone. Both patterns already give A and B the same row ends, so edge dummies would not
-improve their matching. groups.tcl --dummies lists any edge dummy a group draws, and a test holds the
+1.4 fJ. The schematic gives each dummy the model's own junctions of a lone device, and the
+extraction will too: Magic gives the inner diffusion of an edge dummy to its neighbour and reports
+as=0 for the dummy (diffpair_n_w2_nf4 in `signoff extract`), and the kit's model computes both
+junctions whenever as is 0. Both patterns already give A and B the same row ends, so edge dummies
+would not improve their matching. groups.tcl --dummies lists any edge dummy a group draws, and a test holds the
 schematic to that list, which is empty today.
 
 ## Input pair balance
