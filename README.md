@@ -39,7 +39,8 @@ the Debian packages the machine may lack, checks the tools, calls `make test` an
 `signoff/pending`.
 
 Other targets: `make primitives` (one Magic process and folder per case under build/primitives/),
-`make blocks` (the comparator netlists from their schematics and sizes.tcl), `make benches` (every
+`make groups` (the TE comparator's group cases from sizes.tcl), `make cell-pictures` (the
+pictures in doc/cells/ of the group cells, by hand after `make primitives`), `make blocks` (the comparator netlists from their schematics and sizes.tcl), `make benches` (every
 testbench in benches/ netlisted for each comparator), `make sizing` and `make sizing-dt` (the sizing studies of the two comparators, by hand and
 outside CI; doc/ci_timing.md gives their times),
 `make datasheet` and `make datasheet-dt` (the CACE datasheets, by hand outside CI), `make gm-eff`
