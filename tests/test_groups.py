@@ -135,3 +135,10 @@ def test_missing_or_garbled_sizes_fail(tmp_path):
     assert code != 0 and "sets no te_comparator sizes" in err
     code, out, err = tcl("groups::cases {M0_w 1.0}")
     assert code != 0 and "the sizes have no" in err
+
+
+def test_a_variable_without_a_value_fails(tmp_path):
+    path = tmp_path / "sizes.tcl"
+    path.write_text("namespace eval te_comparator {\n    variable M0_w\n    variable M0_l 0.13\n}\n")
+    code, out, err = tcl(f"groups::read_sizes {path}")
+    assert code != 0 and "declares M0_w without a value" in err

@@ -161,7 +161,11 @@ proc groups::dummies {sizes} {
     return $found
 }
 
-proc groups::read_sizes {path} {
+# every variable that a sizes file sets in NAMESPACE, read in a safe interpreter
+proc groups::read_namespace {path namespace} {
+    if {![file readable $path]} {
+        error "sizes file $path is missing"
+    }
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -170,13 +174,22 @@ proc groups::read_sizes {path} {
         if {[catch {$reader eval $text} message]} {
             error "$path: $message"
         }
-        set sizes [dict create]
-        foreach qualified [$reader eval {info vars ::te_comparator::*}] {
-            dict set sizes [namespace tail $qualified] [$reader eval [list set $qualified]]
+        set values [dict create]
+        foreach qualified [$reader eval [list info vars ::${namespace}::*]] {
+            set name [namespace tail $qualified]
+            if {![$reader eval [list info exists $qualified]]} {
+                error "$path declares $name without a value"
+            }
+            dict set values $name [$reader eval [list set $qualified]]
         }
     } finally {
         interp delete $reader
     }
+    return $values
+}
+
+proc groups::read_sizes {path} {
+    set sizes [read_namespace $path te_comparator]
     if {![dict size $sizes]} {
         error "$path sets no te_comparator sizes"
     }

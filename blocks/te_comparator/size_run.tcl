@@ -102,35 +102,20 @@ proc size::check_value {name value} {
 
 proc size::read_sizes {path} {
     variable cell
-    if {![file readable $path]} {
-        error "sizes file $path is missing"
+    set found [groups::read_namespace $path $cell]
+    set sizes [dict create]
+    foreach name [variables] {
+        if {![dict exists $found $name]} {
+            error "$path does not set $name"
+        }
+        set value [dict get $found $name]
+        check_value $name $value
+        dict set sizes $name $value
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set reader [interp create -safe]
-    try {
-        if {[catch {$reader eval $text} message]} {
-            error "$path: $message"
+    foreach name [dict keys $found] {
+        if {![dict exists $sizes $name]} {
+            error "$path sets $name, which is not a device parameter of $cell"
         }
-        set sizes [dict create]
-        foreach name [variables] {
-            if {![$reader eval [list info exists ::${cell}::$name]]} {
-                error "$path does not set $name"
-            }
-            set value [$reader eval [list set ::${cell}::$name]]
-            check_value $name $value
-            dict set sizes $name $value
-        }
-        foreach qualified [$reader eval [list info vars ::${cell}::*]] {
-            set name [namespace tail $qualified]
-            if {![dict exists $sizes $name]} {
-                error "$path sets $name, which is not a device parameter of $cell"
-            }
-        }
-    } finally {
-        interp delete $reader
     }
     return $sizes
 }
