@@ -46,6 +46,9 @@ COMPARATORS = {
         "title": "TE comparator",
         "cell": "transconductance-enhanced comparator",
         "benches": "",
+        "extracted": ", although the comparator assembled from its extracted group cells, before any "
+                     "wiring between them, already misses delay at ss 1.08 V 125 C and energy at tt 1.2 V "
+                     "27 C. No bench here runs that assembly yet",
         "window": "The CLK1 window runs from the rising edge of CLK1, which starts the latch, to the fall "
                   "of the faster B node to 0.4 V.",
     },
@@ -53,6 +56,7 @@ COMPARATORS = {
         "title": "Double-tail comparator",
         "cell": "double-tail comparator",
         "benches": ", with the double-tail symbol in place of the TE one",
+        "extracted": "",
         "window": "In the double-tail cell CLK1 is the latch clock, CLK inverted, so the CLK1 window runs "
                   "from its falling edge to the fall of the faster B node to 0.4 V.",
     },
@@ -459,10 +463,13 @@ def build(run_folder, sheet_path, out, command, commit):
     text = [
         f"# {words['title']} datasheet",
         "",
-        f"The {words['cell']} (blocks/{words['name']}) on its schematic netlist, "
-        "characterised by CACE over cornerMOSlv tt, ss, ff, sf and fs, VDD of 1.08, 1.2 and 1.32 V and "
-        "-40, 27 and 125 C, with 20 fF on each output and a 500 MHz clock. The testbenches are CACE's "
-        f"forms of benches/*.sch, the same files that sign-off netlists, made by cace/derive.tcl{words['benches']}.",
+        f"This datasheet gives the {words['cell']} (blocks/{words['name']}) on its schematic netlist"
+        f"{words['extracted']}. The schematic was characterised by CACE over cornerMOSlv tt, ss, ff, sf "
+        "and fs, VDD of 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, with 20 fF on each output and a "
+        "500 MHz clock. CLK is driven through two sg13g2_inv_4 in series, on a supply of their own at "
+        "VDD, from a source with 20 ps edges, and a slower clock edge lengthens the delay. The testbenches "
+        "are CACE's forms of benches/*.sch, the same files that sign-off netlists, made by "
+        f"cace/derive.tcl{words['benches']}.",
         "",
         f"Every figure below comes from one CACE run, {run.name}, of the sources at commit {commit}, "
         f"made by `{command}` with CACE {metadata.version('cace')}. This file and its plots were written "

@@ -286,6 +286,12 @@ signoff/primitives-full.toml --release`` on the same commit (SIGNOFF PASS), and 
        drain (tests/test_primitive_benches.py). Each drain of diffpair_te_input carries 1.1 fF to X,
        against 5.0 and 5.2 fF drawn stacked (doc/device_groups.md). The systematic offset and the
        2 mV decisions of the whole comparator after extraction wait for its layout.
+   * - R22
+     - serious
+     - The extracted group cells, joined by their block nets alone, miss delay at ss, 1.08 V, 125 C
+       and energy at tt, 1.2 V, 27 C, mostly through diffpair_te_input.
+     - Open.
+     - No bench here runs that assembly.
 
 Two more faults of the library came up while the groups were built. A PMOS array's n-well tap was
 drawn with Magic's ntap type, which writes nBuLay under the whole well. Magic read a small such

@@ -376,7 +376,10 @@ def test_build_names_the_te_comparator(tmp_path):
     datasheet.build(make_run(tmp_path), DATASHEET, out, "make datasheet", "0123abc")
     text = out.read_text()
     assert text.startswith("# TE comparator datasheet\n")
-    assert "The transconductance-enhanced comparator (blocks/te_comparator) on its schematic netlist" in text
+    assert ("the transconductance-enhanced comparator (blocks/te_comparator) on its schematic netlist, "
+            "although") in text
+    assert "assembled from its extracted group cells" in text
+    assert "CLK is driven through two sg13g2_inv_4 in series" in text
     assert "rising edge of CLK1" in text
     assert "dt_comparator" not in text and "double-tail" not in text.lower()
 
@@ -391,7 +394,8 @@ def test_build_names_the_dt_comparator(tmp_path):
 
     text = out.read_text()
     assert text.startswith("# Double-tail comparator datasheet\n")
-    assert "The double-tail comparator (blocks/dt_comparator) on its schematic netlist" in text
+    assert "the double-tail comparator (blocks/dt_comparator) on its schematic netlist. The schematic was" in text
+    assert "extracted group cells" not in text
     assert "with the double-tail symbol in place of the TE one." in text
     assert "CLK1 is the latch clock, CLK inverted" in text
     assert "| CLK1 window |" in text

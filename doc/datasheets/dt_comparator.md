@@ -1,6 +1,6 @@
 # Double-tail comparator datasheet
 
-The double-tail comparator (blocks/dt_comparator) on its schematic netlist, characterised by CACE over cornerMOSlv tt, ss, ff, sf and fs, VDD of 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, with 20 fF on each output and a 500 MHz clock. The testbenches are CACE's forms of benches/*.sch, the same files that sign-off netlists, made by cace/derive.tcl, with the double-tail symbol in place of the TE one.
+This datasheet gives the double-tail comparator (blocks/dt_comparator) on its schematic netlist. The schematic was characterised by CACE over cornerMOSlv tt, ss, ff, sf and fs, VDD of 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, with 20 fF on each output and a 500 MHz clock. CLK is driven through two sg13g2_inv_4 in series, on a supply of their own at VDD, from a source with 20 ps edges, and a slower clock edge lengthens the delay. The testbenches are CACE's forms of benches/*.sch, the same files that sign-off netlists, made by cace/derive.tcl, with the double-tail symbol in place of the TE one.
 
 Every figure below comes from one CACE run, RUN_2026-12-26_06-28-24, of the sources at commit d8f0ba1, made by `make datasheet-dt CACE_JOBS=6` with CACE 2.13.0. This file and its plots were written from that run by cace/datasheet.py.
 

@@ -1,6 +1,6 @@
 # TE comparator datasheet
 
-The transconductance-enhanced comparator (blocks/te_comparator) on its schematic netlist, characterised by CACE over cornerMOSlv tt, ss, ff, sf and fs, VDD of 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, with 20 fF on each output and a 500 MHz clock. The testbenches are CACE's forms of benches/*.sch, the same files that sign-off netlists, made by cace/derive.tcl.
+This datasheet gives the transconductance-enhanced comparator (blocks/te_comparator) on its schematic netlist, although the comparator assembled from its extracted group cells, before any wiring between them, already misses delay at ss 1.08 V 125 C and energy at tt 1.2 V 27 C. No bench here runs that assembly yet. The schematic was characterised by CACE over cornerMOSlv tt, ss, ff, sf and fs, VDD of 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, with 20 fF on each output and a 500 MHz clock. CLK is driven through two sg13g2_inv_4 in series, on a supply of their own at VDD, from a source with 20 ps edges, and a slower clock edge lengthens the delay. The testbenches are CACE's forms of benches/*.sch, the same files that sign-off netlists, made by cace/derive.tcl.
 
 Every figure below comes from one CACE run, RUN_2026-12-26_03-53-31, of the sources at commit c6e3a4c, made by `taskset -c 2-7 .venv/bin/cace cace/te_comparator.yaml -j 6 --run-path build/cace/runs/full --max-runs 1 --no-progress-bar --no-plot --nofail` with CACE 2.13.0. This file and its plots were written from that run by cace/datasheet.py.
 
